@@ -1,0 +1,116 @@
+Design review
+=============
+
+The channel plan was reviewed before design work by reviewers who saw only
+the specification and the plan, and who worked concrete failing cases
+through it by hand. The table keeps each fault found, its severity, the fix
+made in the plan or the reason for none, and the test or run that covers
+it. A later review of the plan found three more cases, and the change of
+the biquad to three followers was reviewed again in the same way. Rows,
+benches and figures named here are those of signoff/channel.toml.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - 1
+     - Each integrator's X current cancels its own Z error current at DC, so
+       OUT carries the Z error times R1 and R2. With 100 nA sigma and the
+       first R1 = 112.5 kohm, R2 = 225 kohm this is 2.5 mV input-referred,
+       and the Z noise through the same path is about 72 nV/rtHz.
+     - blocks offset
+     - Z error stated as a current (sigma at most 0.35 uA) and charged at
+       R_Z, R1 and R2. Biquad impedance lowered to C1 = C2 = 60 pF,
+       R1 = 18.76 kohm, R2 = 37.5 kohm.
+     - offset row at three common modes, noise stretch row,
+       z_error_current row (ztransfer bench, 30 samples)
+   * - 2
+     - The buffer's 2.5 pF on X needs output devices of about 0.34 mS, whose
+       mismatch leaves about 4 mV input-referred through R_Z = 100 kohm.
+     - blocks offset
+     - R_X = 2 kohm, R_Z = 20 kohm, X output resistance at most 5 ohm,
+       class-AB drive of +/- 50 uA.
+     - offset, pm_buffer and gain rows
+   * - 3
+     - With pfet halves in an n-well at VDD, the pair at 0.1 V and the pair at
+       VREF have different slope factors, so k and the gain rise 4 to 5 % at
+       0.1 V.
+     - blocks gain_flatness
+     - Every half pair has its body tied to its own common source.
+     - gain_flatness row, k_spread row (gm_cm bench) at every corner, thd row
+       with hd2
+   * - 4
+     - Harmonics of identical cells arrive in phase, so an RSS budget of
+       -64 dB is -57.4 dB in amplitude. At ff, 85 C and 1.62 V the Z bottom
+       device compresses the Z ratio at each negative peak.
+     - likely miss, thd
+     - Amplitude budget of -70 dB for the instrumentation stage and -80 dB
+       for each later conveyor. Z swing stated at -40 C and at 85 C.
+     - thd row at 1.62 V at every corner with hd2 and hd3. The crossing run
+       at ff, 85 C and 1.62 V is not run yet.
+   * - 5
+     - Z copies every current that X delivers, including a Miller
+       capacitor's, which adds about 1.5 Cx/C2 to an integrator's damping
+       (Q = 0.61 with 1.6 pF).
+     - blocks filter_q
+     - Compensation current kept out of the devices that Z copies, copied X
+       capacitance at most 0.6 pF. In the follower biquad only lp's copied
+       capacitance moves the poles.
+     - filter_q row, zx_magnitude and zx_phase rows (ztransfer bench)
+   * - 6
+     - CMRR designed for a 70 dB median fails the worst of 30 samples about
+       half the time.
+     - likely miss, cmrr
+     - Three sigma of the common-mode gain at most -60 dB.
+     - cmrr row over 30 samples
+   * - 7
+     - The gain budget left out the Z output resistance, which costs 0.2 %
+       across R_Z = 100 kohm and 0.45 % across R2 = 225 kohm.
+     - likely miss, gain
+     - Terms booked in the budget, 0.04 % and 0.075 % at the lower
+       impedance. Z output resistance at least 50 Mohm.
+     - gain row at every corner
+   * - 8
+     - The loads return signal current to VREF, fed through 100 ohm, so VREF
+       moves with OUT and a gain read against ground is 0.7 to 1.2 % high.
+     - margin loss, bench
+     - Gain and function figures taken from v(OUT) - v(VREF) at the
+       channel's pin, and the ADC interface stated against that pin.
+     - gain, function_typical and function rows
+   * - 9
+     - Phase margin planned only at the quiescent point, while a steered pair
+       in weak inversion can double its gm where one half takes the whole
+       tail, and the followers cross that region with every swing.
+     - likely miss, hidden
+     - Tail-conserving steering with total gm within 15 %. The stability
+       bench prints every margin at the quiescent point, at 0.1 V and
+       VDD - 0.1 V common mode and at +/- 60 mV differential input.
+     - pm rows, gm_spread row. The crossing run at ff, 85 C and 1.62 V is
+       not run yet.
+   * - 10
+     - A 30-sample sigma reads up to 21 % high one seed in twenty.
+     - margin loss, offset
+     - Offset designed to 2.1 mV RSS.
+     - offset row
+   * - 11
+     - With X uncascoded and Z under a cascode at about 0.1 V, Z/X is 0.979
+       at 27 C and 0.961 at 85 C in weak inversion.
+     - blocks gain, function
+     - X cascoded exactly like Z, one bias holding the bottom devices of X
+       and Z at the same Vds.
+     - gain and function rows at every corner, zx_ratio row at every corner
+   * - 12
+     - The lag of the filter's conveyors raises Q by about 3.5 f0/f_u, 3.2 %
+       at ff_hot with a 15 MHz floor.
+     - margin loss, filter_q
+     - Unity-gain frequency of at least 150 f0 at each corner.
+     - filter_q row at every corner, unity-gain frequencies printed by the
+       stability bench
