@@ -95,7 +95,7 @@ foreach loop inst sum bp lp buffer
       quit 1
     end
 
-    * tian's combination of the two runs
+    * Tian's combination of the two runs
     let v1 = {$vplot}.v($xnode)
     let i1 = {$vplot}.i(vp_$loop)
     let v2 = v($xnode)

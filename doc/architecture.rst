@@ -17,7 +17,7 @@ clock is used. The channel has no logic.
                    | R_X, R_Z |      | C1 C2 R1 R1 R2       |--->  +--------+  to VREF
                    +----^-----+      +----------^-----------+          ^
    IBIAS 10 uA -> bias -+------- IB, 5 uA each -+----------------------+
-   VREF (VDD/2) -> every Y3, R_X, R_Z, the damping R1, R2 and the ADC load
+   VREF (VDD/2) -> every Y3, R_X, R_Z, the damping R1, R2, C1, C2 and the ADC load
 
 This page is the channel's plan as built. It follows the plan reviewed
 before design work in every point but the biquad, whose summing conveyor
@@ -87,6 +87,10 @@ Z/X transfer              within 0.3 % and 0.5 deg to 300 kHz with      filter Q
                           R1 or R2 on X
 X loop                    phase margin at least 55 deg with every       45 deg rows
                           load of the channel, every corner
+follower bandwidth        unity-gain frequency at least 10 MHz with     filter Q at ff_hot
+                          R1 or R2 on X, every corner
+offset over common mode   change of at most 0.3 mV three-sigma for Y    THD of the followers
+                          common mode from 0.2 V to VDD - 0.2 V
 supply current            at most 90 uA at tt, own bias included        power
 offset                    sigma at most 1.3 mV input-referred           offset row
 ========================  ============================================  =====================================
@@ -111,7 +115,7 @@ and the gain of a follower is set by loop gain instead of k.
 
 * bp follows vf. R1 joins its X to the X of sum, which follows LP, so the
   current (vf - LP)/R1 leaves bp's X and enters sum's X.
-* bp's Z copies that current into node BP, which carries C1 to VSS in
+* bp's Z copies that current into node BP, which carries C1 to VREF in
   parallel with a second R1 (the damping resistor) to VREF.
 * lp follows BP, drives R2 from X to VREF, and charges C2 at node LP from
   Z.
@@ -120,7 +124,7 @@ and the gain of a follower is set by loop gain instead of k.
 The transfer functions are those of the specification: LP = 1/D and
 BP = sC2R2/D with D = s^2 C1C2R1R2 + sC2R2 + 1, so
 omega0 = 1/sqrt(C1C2R1R2) and Q = sqrt(C1R1/C2R2). C1 = C2 = 60 pF
-(cap_mim_m3_1, ten units each, bottom plates to VSS), R1 = 18.76 kohm and
+(cap_mim_m3_1, ten units each, bottom plates to VREF), R1 = 18.76 kohm and
 R2 = 37.5 kohm (two R1 units), so f0 = 100 kHz and Q = 0.707. At DC the lp
 integrator forces BP to VREF, so LP = vf and the DC gain of LP is exactly
 1, set by neither k nor the Z/X ratio. The Z error currents of bp and lp
@@ -164,7 +168,9 @@ The ADC converts OUT against the VREF pin of the channel, not against
 ground or its own mid-rail. The signal currents of R_X, R_Z, the damping
 R1, R2, the ADC load and the Z outputs of sum and buffer all return to
 VREF, so with the bench's 100 ohm VREF source the pin moves by about 2 %
-of the output swing.
+of the output swing. C1 and C2 return to VREF as well, so that this
+movement does not reach the filter's response, and their bottom plates
+(about 0.7 pF each to the substrate) load VREF rather than the signal.
 
 Budgets
 -------
@@ -183,8 +189,9 @@ CMRR, worst of 30 samples    60 dB        three sigma of the mismatch common-mod
                                           at most -60 dB (75 dB median)
 THD at 1.62 V, 1.2 Vpp       -60 dB       instrumentation -70 dB, each follower -80 dB,
                                           added in amplitude
-filter Q                     0.707 +/- 5  C and R ratios 0.5 %, excess phase of the
-                             %            followers, copied X capacitance at lp Cx/C2
+filter Q                     0.707 +/- 5  C and R ratios 0.5 %, Z/X magnitude of bp and lp
+                             %            0.5 %, excess phase of the followers 3 % at
+                                          10 MHz, copied X capacitance at lp as credit
 power at tt                  1.0 mW       five conveyors at 90 uA, bias 20 uA, at 1.8 V
                                           0.85 mW
 noise at 10 kHz (stretch)    40 nV/rtHz   pairs 25, R_X 6, instrumentation Z 5, filter Z at

@@ -7,22 +7,22 @@ xnbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58
 
 * folded cascode gate biases
 xncp casc_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpcp casc_p casc_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; long diode, one vdsat above the cascode
+xpcp casc_p casc_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; about 0.2 v across the top sources
 xpcn casc_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; long diode, one vdsat above the cascode
+xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; about 0.15 v across the bottom mirror
 
 * output cascode gate biases, shared by x and z
 xnop out_casc_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpop out_casc_p out_casc_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1.8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; sets 0.15 v across the output devices
+xpop out_casc_p out_casc_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1.8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.19 v across the output pfets
 xpon out_casc_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xnon out_casc_n out_casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; sets 0.15 v across the output devices
+xnon out_casc_n out_casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.18 v across the output nfets
 
 * class-ab references
 xnabp ab_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; output pfet over six
+xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18  ; output pfet over seven
 xpabd ab_p ab_p ab_pr VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copy of the class-ab pfet
 xpabn ab_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98  ; output nfet over six
+xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98  ; output nfet over seven
 xnabd ab_n ab_n ab_nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; copy of the class-ab nfet
 
 * steering threshold, one overdrive below a wide pfet gate-source drop from vdd
@@ -31,10 +31,10 @@ xpsw switch switch VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=2 ad=0.7 as=0.7 p
 
 * p tails, low vdsat so that pair two keeps its tail at 1.62 v and -40 c
 xnbw bias_wide vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpbw bias_wide bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; wide diode, 1 ua
-xptail1 tail_p1_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 2 ua tail, pair one
-xptail1c tail_p1 casc_ptail tail_p1_s VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xptail2 tail_p2_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 2 ua tail, pair two
+xpbw bias_wide bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; wide diode, low vdsat
+xptail1 tail_p1_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 2.5 ua tail, pair one, long for output resistance
+xptail1c tail_p1 casc_ptail tail_p1_s VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; holds the tail while pair one follows the common mode
+xptail2 tail_p2_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 2.5 ua tail, pair two
 xptail2c tail_p2 casc_ptail tail_p2_s VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xnpt casc_ptail vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
 xppt casc_ptail casc_ptail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; about 0.15 v across the tails
@@ -72,11 +72,11 @@ xp2b fold_e XF tail_p2 tail_p2 sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 ad=17.4 a
 * folded cascode
 xptopa fold_a bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58  ; 2 ua, the floating current
 xptopb fold_b bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xpca float_top casc_p fold_a VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xpca float_top casc_p fold_a VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; long for loop gain, wide for headroom at ff_hot
 xpcb gate_p casc_p fold_b VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xnce mirror casc_n fold_e VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xncf gate_n casc_n fold_f VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnmire fold_e mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; up to 4 ua
+xnce mirror casc_n fold_e VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; long for loop gain
+xncf gate_n casc_n fold_f VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnmire fold_e mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; about 4.5 ua, wide so that y reaches 0.1 v at ff_hot
 xnmirf fold_f mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * floating source and class-ab control
@@ -86,10 +86,10 @@ xpab gate_n ab_p gate_p VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua at rest
 
 * x output
-xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 6 ua at rest, 50 ua peak
-xpoxc X out_casc_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 10 ua at rest, 50 ua peak
+xpoxc X out_casc_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; long, so that 37.5 kohm on x costs z/x under 0.3 %
 xnoxc X out_casc_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 6 ua at rest, 50 ua peak
+xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 10 ua at rest, 50 ua peak
 
 * z output, a copy of x
 xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -98,7 +98,9 @@ xnozc Z out_casc_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=2 ad=13.92 as=
 xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * compensation
-xccp X fold_b sky130_fd_pr__cap_mim_m3_1 w=13 l=13  ; about 0.3 pf
+* the cascode capacitors hang on x, so z copies their current as well as the load's.
+* the bottom plates face the folding nodes to keep x light.
+xccp X fold_b sky130_fd_pr__cap_mim_m3_1 w=13 l=13  ; 0.34 pf, 55 deg with 2 pf on x at 5 mhz
 xccn X fold_f sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * wire loads
@@ -106,7 +108,14 @@ cwx X VSS 10f
 cwz Z VSS 10f
 cwgp gate_p VSS 10f
 cwgn gate_n VSS 10f
-cwfb fold_b VSS 10f
-cwff fold_f VSS 10f
+cwxf XF VSS 5f
+cwfa fold_a VSS 10f
+cwfb fold_b VSS 40f
+cwfe fold_e VSS 10f
+cwff fold_f VSS 40f
+cwtp1 tail_p1 VSS 15f
+cwtp2 tail_p2 VSS 15f
+cwsteer steer VSS 10f
+cwwide bias_wide VSS 15f
 cwib IB VSS 20f
 .ends ddcc
