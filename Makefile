@@ -13,7 +13,10 @@ channel:
 sim:
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
-test: signoff pending
+test: bench-tests signoff pending
+
+bench-tests:
+	python3 tests/run_bench_tests.py
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

@@ -64,6 +64,12 @@ if source_amplitude < 0.049 or source_amplitude > 0.051
   echo "error: the bridge source shows $&source_amplitude V at 1 kHz, not 50 mV"
   quit 1
 end
+
+* an inverted channel has the same amplitude
+if out_s * source_s + out_c * source_c < 0
+  echo "error: OUT is inverted against the bridge signal"
+  quit 1
+end
 let gain = out_amplitude / source_amplitude
 echo "gain = $&gain"
 quit 0

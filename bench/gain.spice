@@ -32,13 +32,19 @@ if abs(rest) > 0.3
 end
 
 ac lin 1 1k 1k
-let g = mag((v(OUT) - v(VREF)) / (v(SP) - v(SN)))
-if g > 0.01
-  echo "gain = $&g"
-else
+let h = (v(OUT) - v(VREF)) / (v(SP) - v(SN))
+let g = mag(h)
+if g < 0.01
   echo "error: no gain at 1 kHz"
   quit 1
 end
+
+* an inverted channel has the same magnitude, and the filter turns 1 kHz by about a degree only
+if real(h) < 0
+  echo "error: OUT is inverted at 1 kHz"
+  quit 1
+end
+echo "gain = $&g"
 quit 0
 .endc
 

@@ -36,6 +36,10 @@ end
 save onoise_spectrum onoise_r.xdut.xinst.xrx.rbody
 noise v(OUT, VREF) vsp lin 1 10k 10k 1
 setplot noise1
+
+* a missing vector leaves these at 0, so a renamed or silent R_X fails below
+let output_density = 0
+let rx_density = 0
 let output_density = onoise_spectrum
 let rx_density = onoise_r.xdut.xinst.xrx.rbody
 set output_density = "$&output_density"
