@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all channel sim test signoff pending clean
+.PHONY: all channel sim test bench-tests signoff pending case-summing clean
 
 all: test
 
@@ -24,6 +24,10 @@ signoff:
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# the reviewed plan's summing conveyor, driven as the filter would at 50 kHz
+case-summing:
+	signoff sim tests/cases/summing_conveyor.toml summing --corner tt
 
 clean:
 	rm -rf build

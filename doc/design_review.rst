@@ -114,3 +114,91 @@ Review of the plan
      - Unity-gain frequency of at least 150 f0 at each corner.
      - filter_q row at every corner, unity-gain frequencies printed by the
        stability bench
+
+Second review of the plan
+-------------------------
+
+Three more cases were found later by reading the plan and the
+specification. Each was run in its shortest form on the first-cut cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - 13
+     - The summing conveyor sees |1 - H_LP| times vf across its first pair,
+       0.44 V at 50 kHz and 1.2 Vpp, against a linear range of about
+       +/- 0.1 V. One first-cut conveyor in that connection at tt was off by
+       0.25 Vpp on a 0.87 Vpp difference (28 %), run ``make case-summing``.
+     - blocks function in the passband
+     - The biquad was rebuilt from three unity followers, whose pairs see
+       only loop error (see the architecture's Biquad section).
+     - thd_50k row (swing50k bench, 120 mVpp at 50 kHz, 1.62 V)
+   * - 14
+     - VREF has 100 ohm source impedance and carries the signal currents of
+       R_X, R_Z, the filter resistors, the ADC load and two Z outputs, so it
+       moves by 2 % of OUT. The gain against a fixed mid-rail is 10.13 where
+       the gain against the VREF pin is 9.93 (first-cut cell, tt, gain
+       bench with OUT read against the ideal source).
+     - margin loss, gain at the ADC
+     - Stated as an interface requirement: the ADC converts OUT against the
+       channel's VREF pin. A converter that uses its own mid-rail needs a
+       VREF source below 5 ohm.
+     - gain, function_typical and function rows read v(OUT) - v(VREF)
+   * - 15
+     - A follower's first pair swings from P-only to N-only conduction with
+       every 1.2 Vpp cycle at 1.62 V, so its offset steps from the P half's
+       to the N half's. A step of 1 to 2.6 mV gives harmonics near -60 dB
+       per follower, and the THD row runs without mismatch.
+     - hidden, thd
+     - Offset change over common mode limited in the cell requirements
+       (0.3 mV three-sigma from 0.2 V to VDD - 0.2 V).
+     - thd_mismatch row (thd bench over 10 fixed-seed mismatch samples at
+       1.62 V)
+
+Review of the follower biquad
+-----------------------------
+
+The change of the biquad to three followers and the stated ADC interface
+were reviewed by one reviewer who saw only the specification and the
+changed plan, with hand calculations and behavioural decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - 16
+     - C1 and C2 returned to VSS while every resistor and load returned to
+       VREF, which moves by 2 % of OUT. With ideal conveyors the response
+       was no longer second order, Q read at the -90 deg point rose 1.6 %
+       (2.1 % at ff_hot), and the -3 dB frequency fell 1 %.
+     - margin loss, filter_q
+     - C1 and C2 return to VREF. On the first-cut cell Q fell from 0.749 to
+       0.735 at ff_hot.
+     - filter_q row at every corner
+   * - 17
+     - The followers' lag raises Q, most at ff_hot (f0 132 kHz). With
+       single-pole followers Q rose 6.1 % at a 5 MHz unity-gain frequency
+       and 3.1 % at 10 MHz, and the Z/X magnitude of bp and lp adds 0.5 %.
+     - likely miss, filter_q
+     - Follower unity-gain frequency of at least 10 MHz in place, and the Q
+       budget restated with these terms.
+     - ugf_bp, ugf_sum and ugf_lp rows (stability bench), filter_q row
+   * - 18
+     - The followers' offset steps across their input transition. A
+       one-sigma step of 2.6 mV, 0.1 V wide, on a 0.6 V peak gives
+       -60.3 dB for one follower and about -55 dB for bp, sum and buffer
+       together.
+     - hidden, thd
+     - As case 15.
+     - thd_mismatch row
