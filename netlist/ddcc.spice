@@ -7,22 +7,22 @@ xnbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58
 
 * folded cascode gate biases
 xncp casc_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpcp casc_p casc_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; about 0.2 v across the top sources
+xpcp casc_p casc_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; about 0.2 v across the top sources
 xpcn casc_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
 xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; about 0.15 v across the bottom mirror
 
 * output cascode gate biases, shared by x and z
 xnop out_casc_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpop out_casc_p out_casc_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1.8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.19 v across the output pfets
+xpop out_casc_p out_casc_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.5 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; about 0.3 v across the output pfets, for headroom at 40 ua
 xpon out_casc_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
 xnon out_casc_n out_casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.18 v across the output nfets
 
 * class-ab references
 xnabp ab_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18  ; output pfet over seven
+xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58  ; output pfet over eleven
 xpabd ab_p ab_p ab_pr VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copy of the class-ab pfet
 xpabn ab_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98  ; output nfet over seven
+xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38  ; output nfet over eleven
 xnabd ab_n ab_n ab_nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; copy of the class-ab nfet
 
 * steering threshold, one overdrive below a wide pfet gate-source drop from vdd
@@ -32,76 +32,79 @@ xpsw switch switch VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=2 ad=0.7 as=0.7 p
 * p tails, low vdsat so that pair two keeps its tail at 1.62 v and -40 c
 xnbw bias_wide vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
 xpbw bias_wide bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; wide diode, low vdsat
-xptail1 tail_p1_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 2.5 ua tail, pair one, long for output resistance
-xptail1c tail_p1 casc_ptail tail_p1_s VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; holds the tail while pair one follows the common mode
-xptail2 tail_p2_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 2.5 ua tail, pair two
-xptail2c tail_p2 casc_ptail tail_p2_s VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xptail1 tail_p1_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.6 ps=240.6  ; 2.5 ua tail, pair one, long for output resistance
+xptail1c tail_p1 casc_ptail tail_p1_s VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  ; holds the tail while pair one follows the common mode
+xptail2 tail_p2_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.6 ps=240.6  ; 2.5 ua tail, pair two
+xptail2c tail_p2 casc_ptail tail_p2_s VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xnpt casc_ptail vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
 xppt casc_ptail casc_ptail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; about 0.15 v across the tails
 
 * steering and its cascoded mirror
-xpsteer steer switch tail_p1 tail_p1 sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; matches one input pfet
+xpsteer steer switch tail_p1 tail_p1 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6  ; matches one input pfet
 xpct casc_tail IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
 xnct casc_tail casc_tail VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.15 v across the mirror
-xnsteerc steer casc_tail steer_s VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnsteer steer_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; steered current in
-xntail1 tail_n1_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; four fifths, n gm per ua is higher
-xntail1c tail_n1 casc_tail tail_n1_s VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xntail2 tail_n2_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; four fifths
-xntail2c tail_n2 casc_tail tail_n2_s VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnsub2 sub2_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; the whole steered current
-xnsub2c tail_p2 casc_tail sub2_s VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnfill fill_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2 ad=2.784 as=2.784 pd=19.78 ps=19.78  ; four fifths, the n pull on each folding node
-xnfillc steer_p casc_tail fill_s VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpfill steer_p steer_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58  ; wide, low vdsat at the folding nodes
-xpfilla fold_a steer_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xpfillb fold_b steer_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xnsteerc steer casc_tail steer_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnsteer steer_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; steered current in
+xntail1 tail_n1_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=2 ad=6.525 as=6.525 pd=45.58 ps=45.58  ; three quarters, n gm per ua is higher
+xntail1c tail_n1 casc_tail tail_n1_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xntail2 tail_n2_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=2 ad=6.525 as=6.525 pd=45.58 ps=45.58  ; three quarters
+xntail2c tail_n2 casc_tail tail_n2_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnsub2 sub2_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; the whole steered current
+xnsub2c tail_p2 casc_tail sub2_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnfill fill_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=2 ad=6.525 as=6.525 pd=45.58 ps=45.58  ; three quarters, the n pull on each folding node
+xnfillc steer_p casc_tail fill_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpfill steer_p steer_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=4 ad=26.1 as=26.1 pd=180.6 ps=180.6  ; wide, low vdsat at the folding nodes
+xpfilla fold_a steer_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=4 ad=26.1 as=26.1 pd=180.6 ps=180.6
+xpfillb fold_b steer_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=4 ad=26.1 as=26.1 pd=180.6 ps=180.6
 
 * pair one, y1 and y2
-xn1a fold_b Y1 tail_n1 tail_n1 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; weak inversion
-xn1b fold_a Y2 tail_n1 tail_n1 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp1a fold_f Y1 tail_p1 tail_p1 sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; weak inversion
-xp1b fold_e Y2 tail_p1 tail_p1 sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xn1a fold_b Y1 tail_n1 tail_n1 sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6  ; weak inversion
+xn1b fold_a Y2 tail_n1 tail_n1 sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xp1a fold_f Y1 tail_p1 tail_p1 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6  ; weak inversion
+xp1b fold_e Y2 tail_p1 tail_p1 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6
 
 * pair two, y3 and xf
-xn2a fold_b Y3 tail_n2 tail_n2 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn2b fold_a XF tail_n2 tail_n2 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp2a fold_f Y3 tail_p2 tail_p2 sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xp2b fold_e XF tail_p2 tail_p2 sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xn2a fold_b Y3 tail_n2 tail_n2 sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xn2b fold_a XF tail_n2 tail_n2 sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xp2a fold_f Y3 tail_p2 tail_p2 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6
+xp2b fold_e XF tail_p2 tail_p2 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6
 
 * folded cascode
-xptopa fold_a bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58  ; 2 ua, the floating current
-xptopb fold_b bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xptopa fold_a bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; 4 ua, the floating current, sets the folding node poles
+xptopb fold_b bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=144.6 ps=144.6
 xpca float_top casc_p fold_a VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; long for loop gain, wide for headroom at ff_hot
 xpcb gate_p casc_p fold_b VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xnce mirror casc_n fold_e VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; long for loop gain
 xncf gate_n casc_n fold_f VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xnmire fold_e mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; about 4.5 ua, wide so that y reaches 0.1 v at ff_hot
-xnmirf fold_f mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnmire fold_e mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; about 11 ua, small for a fast mirror pole
+xnmirf fold_f mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * floating source and class-ab control
-xpfs mirror ab_p float_top VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copy of the class-ab pair
-xnfs float_top ab_n mirror VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpab gate_n ab_p gate_p VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1 ua at rest
-xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua at rest
+xpfs mirror ab_p float_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; copy of the class-ab pair
+xnfs float_top ab_n mirror VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpab gate_n ab_p gate_p VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 2 ua at rest
+xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2 ua at rest
 
 * x output
-xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; 10 ua at rest, 50 ua peak
-xpoxc X out_casc_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; long, so that 37.5 kohm on x costs z/x under 0.3 %
-xnoxc X out_casc_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 10 ua at rest, 50 ua peak
+xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; 18 ua at rest, short for speed and headroom
+xpoxc X out_casc_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6  ; low vdsat, so that x reaches vdd - 0.4 v at 40 ua
+xnoxc X out_casc_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 18 ua at rest, short for speed and headroom
 
 * z output, a copy of x
-xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpozc Z out_casc_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xnozc Z out_casc_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 ad=20.88 as=20.88 pd=144.6 ps=144.6
+xpozc Z out_casc_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6
+xnozc Z out_casc_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * compensation
-* the cascode capacitors hang on x, so z copies their current as well as the load's.
-* the bottom plates face the folding nodes to keep x light.
-xccp X fold_b sky130_fd_pr__cap_mim_m3_1 w=13 l=13  ; 0.34 pf, 55 deg with 2 pf on x at 5 mhz
-xccn X fold_f sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* miller caps from x straight to the output gates. the cascode nodes are not low enough in
+* impedance at these currents, and split compensation into them rang at 30 to 50 mhz.
+* the bottom plates face the resistors to keep x light.
+xccp X comp_p sky130_fd_pr__cap_mim_m3_1 w=18 l=18  ; 0.65 pf, unity gain near 7 mhz
+xrzp comp_p gate_p VSS sky130_fd_pr__res_high_po w=0.69 l=52  ; 25 kohm, zero under the 2 pf load pole
+xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xrzn comp_n gate_n VSS sky130_fd_pr__res_high_po w=0.69 l=52
 
 * wire loads
 cwx X VSS 10f
@@ -112,6 +115,8 @@ cwxf XF VSS 5f
 cwfa fold_a VSS 10f
 cwfb fold_b VSS 40f
 cwfe fold_e VSS 10f
+cwcp comp_p VSS 5f
+cwcn comp_n VSS 5f
 cwff fold_f VSS 40f
 cwtp1 tail_p1 VSS 15f
 cwtp2 tail_p2 VSS 15f
