@@ -9,7 +9,7 @@ xnbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58
 xncp casc_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
 xpcp casc_p casc_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; about 0.2 v across the top sources
 xpcn casc_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; about 0.15 v across the bottom mirror
+xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 0.16 v across the bottom mirror, saturated at ff_hot
 
 * output cascode gate biases, shared by x and z
 xnop out_casc_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
@@ -19,10 +19,10 @@ xnon out_casc_n out_casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 a
 
 * class-ab references
 xnabp ab_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58  ; output pfet over eleven
+xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  ; output pfet over eleven
 xpabd ab_p ab_p ab_pr VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copy of the class-ab pfet
 xpabn ab_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38  ; output nfet over eleven
+xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38  ; output nfet over eleven
 xnabd ab_n ab_n ab_nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; copy of the class-ab nfet
 
 * steering threshold, one overdrive below a wide pfet gate-source drop from vdd
@@ -86,25 +86,29 @@ xpab gate_n ab_p gate_p VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.3
 xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2 ua at rest
 
 * x output
-xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; 18 ua at rest, short for speed and headroom
-xpoxc X out_casc_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6  ; low vdsat, so that x reaches vdd - 0.4 v at 40 ua
-xnoxc X out_casc_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 18 ua at rest, short for speed and headroom
+* keep the output cascodes at l = 2 or shorter. at l = 3 their source pole gave the
+* followers with R1 or R2 on x a second unity crossing near 30 mhz.
+xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; 17 ua at rest, l = 1 for output resistance
+xpoxc X out_casc_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=55.68 as=55.68 pd=384.6 ps=384.6  ; long for z output resistance, wide for about 0.1 v vdsat
+xnoxc X out_casc_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6
+xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 17 ua at rest, l = 1 for output resistance
 
 * z output, a copy of x
-xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 ad=20.88 as=20.88 pd=144.6 ps=144.6
-xpozc Z out_casc_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6
-xnozc Z out_casc_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 pd=144.6 ps=144.6
+xpozc Z out_casc_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=55.68 as=55.68 pd=384.6 ps=384.6
+xnozc Z out_casc_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6
+xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * compensation
 * miller caps from x straight to the output gates. the cascode nodes are not low enough in
 * impedance at these currents, and split compensation into them rang at 30 to 50 mhz.
+* the zero resistors stay near 20 kohm. with 25 kohm the zero fell under the crossing while
+* the output nfet sank 35 ua at ss_cold, and the buffer's crossing doubled.
 * the bottom plates face the resistors to keep x light.
-xccp X comp_p sky130_fd_pr__cap_mim_m3_1 w=18 l=18  ; 0.65 pf, unity gain near 7 mhz
-xrzp comp_p gate_p VSS sky130_fd_pr__res_high_po w=0.69 l=52  ; 25 kohm, zero under the 2 pf load pole
-xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xrzn comp_n gate_n VSS sky130_fd_pr__res_high_po w=0.69 l=52
+xccp X comp_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; 0.8 pf, 55 deg at ff_hot with 30 ua out of x
+xrzp comp_p gate_p VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; about 20 kohm, zero near the 2 pf load pole
+xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrzn comp_n gate_n VSS sky130_fd_pr__res_high_po w=0.69 l=41
 
 * wire loads
 cwx X VSS 10f
