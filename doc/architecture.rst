@@ -71,6 +71,14 @@ X must stay small, because Z copies every current that X delivers. All
 bias voltages are made inside the cell from its IB current, and nothing is
 self-biased.
 
+In the cell as built the input pairs run in weak inversion (pfet
+150/0.75 um, nfet 50/1 um, about 6 uA of tail current per pair), the
+folded cascode carries about 4 uA per branch, and the X and Z output
+devices rest at about 17 uA. The loop is compensated by a 0.8 pF Miller
+capacitor from X through about 20 kohm of res_high_po into each output
+gate. That current leaves through X, so Z copies it, which is the one
+requirement below that the cell does not keep by construction.
+
 ========================  ============================================  =====================================
 figure                    cell requirement                              reason
 ========================  ============================================  =====================================

@@ -49,9 +49,56 @@ Dominant-pole compensation at the class-AB gates
    With the load on X setting the second pole, one capacitance cannot serve
    output-stage gains from about 1 (2 kohm) to 20 (37.5 kohm) and the
    buffer's 2 pF together; 2 pF || 20 kohm forced a unity-gain frequency
-   below 0.4 MHz. The first cut uses cascode (Ahuja) capacitors from X to
-   the folding nodes instead, so Z copies about 0.7 pF of compensation
-   current. This is open.
+   below 0.4 MHz. The first cut used cascode (Ahuja) capacitors from X to
+   the folding nodes instead, so Z copied about 0.7 pF of compensation
+   current.
+
+Ringing of the first cut at 30 to 50 MHz
+   The folding nodes' impedance (1/gm of a 2 uA cascode, about 30 kohm)
+   acted as a large nulling resistor, so the local loop from X through the
+   cascode capacitors, the folding node and the output gate back to X had a
+   pole below its own crossover. The cascode capacitors were replaced by
+   Miller capacitors from X through a res_high_po resistor to each output
+   gate (0.8 pF and about 20 kohm in the end). Z still copies their
+   current, which sets the Z/X magnitude and phase rows. This is open.
+
+Buffer margin collapsed at +/- 0.6 V
+   The output-cascode bias held the output device at about 0.09 V, so it
+   went into triode at full swing. Output devices of L = 1 um, cascodes of
+   L = 2 um with twice the width, and a lower output-cascode bias fixed it.
+   Near cut-off of one output device its Miller path drops out and the
+   crossing doubles, which the zero resistor (about 20 kohm) keeps in
+   margin: 79 deg at -60 mV at ss_cold.
+
+Input stage widened without its tail cascodes
+   The tails were widened three times but their cascodes were not, so the
+   tails sat in triode and pair one's current moved with common mode
+   (k_spread 5.3 %, gm_spread 16.5 %). The whole input stage was scaled by
+   2.5, and the N tails were trimmed to 3/4 of the steered current.
+
+Z output resistance and gain
+   Output devices of L = 0.5 um with L = 1 um cascodes left about 3 Mohm
+   at Z, so the lp follower's Z lost 0.6 % of the filter's DC gain across
+   R2, the Z/X ratio was 1.3 % off and the function row read 9.79 at tt.
+   L = 1 um output devices under 2 um cascodes raised it to about 12 Mohm,
+   and the function row to 9.93 at tt. The 50 Mohm of the cell's
+   requirement table needs regulated cascodes and is open.
+
+Cascodes of L = 3 um or 4 um
+   Their source pole gave the followers with R1 or R2 on X a second unity
+   crossing near 30 MHz. The output cascodes stay at L = 2 um.
+
+Bottom mirror near triode at ff_hot
+   At ff_hot the bottom mirror had 0.13 V across it against a Vdsat of
+   0.12 V, which lowered the gate-node gain (gm_spread 16.2 %, k_mid near
+   its limit). A longer bias diode (xncn, l = 2 um) gave it 0.16 V. With
+   l = 3 um the P pair went into triode at 0.1 V common mode.
+
+Z swing at 1.62 V
+   In the thd bench at 1.62 V and tt the instrumentation stage's Z (vf)
+   reached only 1.36 V against the 1.41 V needed, and vf alone carried
+   -30.8 dB of THD while its X was clean (-79 dB). The output pfet and its
+   cascode need more than the 0.2 V left below VDD at 30 uA. This is open.
 
 Channel
 -------
@@ -67,13 +114,17 @@ bp and sum followers oscillate at ss_cold
    In a start-up transient at ss_cold the X pins of bp and sum, joined by
    R1, swung 680 mVpp at about 22 MHz, and OUT carried 24 mVpp. Each
    follower's X impedance rises above its bandwidth, so the two loops
-   couple through R1. The stability bench shows a second rise of the sum
-   and lp loop gains above 1 near 30 MHz.
+   couple through R1. The stability bench showed a second rise of the sum
+   and lp loop gains above 1 near 30 MHz. The Miller compensation through
+   a resistor into the output gates removed it: every loop has one unity
+   crossing at tt, ss_cold and ff_hot, and start-up at ss_cold settles in
+   4 us.
 
 Gain compressed at 1 Vpp
    An early cell gave 9.76 in the function bench (100 mVpp, 1 kHz) against
    9.81 in the AC gain bench, because the instrumentation stage compressed
-   at full swing. The cell at the end of the first cut gives 9.94 at tt.
+   at full swing. The first cut's last cell gave 9.94 at tt, the second
+   pass 9.79 (see Z output resistance and gain above).
 
 Benches
 -------
