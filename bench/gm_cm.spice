@@ -76,6 +76,7 @@ if bad = 0
   echo "k_mid_error_pct = $&k_mid"
 else
   echo "error: a common-mode step gave no valid gain ratio or gm"
+  quit 1
 end
 .endc
 

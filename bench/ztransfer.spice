@@ -75,6 +75,7 @@ if low > 0.5 and high < 1.5
   echo "zerr_ua = $zerr_text"
 else
   echo "error: z/x current ratio out of range, $&low to $&high"
+  quit 1
 end
 .endc
 

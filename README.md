@@ -15,7 +15,46 @@ The design is described in doc/architecture.rst, its review in doc/design_review
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from `signoff run signoff/channel.toml` on the schematic (no layout is drawn yet), from the run of .ci/run in a fresh clone on 2026-12-24. Mismatch rows are taken at tt. A missed row stands in signoff/pending with its reason.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| gain at 1 kHz (V/V) | 9.8 to 10.2 | 9.957 | 9.975 | 9.932 | met |
+| gain flatness over common mode (%) | at most 4 | 0.31 | 0.87 | 1.03 | met |
+| offset, sigma of 30 samples (mV) | at most 3 | 3.80 (worst of 0.1, 0.9, 1.7 V) | | | missed |
+| CMRR at 1 kHz, worst of 30 samples (dB) | at least 60 | 70.7 | | | met |
+| THD at 1.2 Vpp, 10 kHz, 1.62 V (dB) | at most -60 | -31.7 | -35.1 | -29.8 | missed |
+| filter Q | 0.672 to 0.742 | 0.693 | 0.675 | 0.704 | met |
+| idle power (mW) | at most 1.0 | 0.678 | | | met |
+| input noise at 10 kHz (nV/rtHz), stretch | at most 40 | 82.1 | | | missed |
+| THD against amplitude, model, stretch | | | | | not built |
+| function, channel from power-up, 1 kHz (V/V) | 9.8 to 10.2 | 9.932 | 9.939 | 9.915 | met |
+| phase margin, instrumentation (deg) | at least 45 | 67.8 | 82.2 | 73.1 | met |
+| phase margin, sum follower (deg) | at least 45 | 66.5 | 82.3 | 68.8 | met |
+| phase margin, bp follower (deg) | at least 45 | 65.7 | 82.0 | 66.2 | met |
+| phase margin, lp follower (deg) | at least 45 | 91.8 | 88.6 | 85.0 | met |
+| phase margin, buffer (deg) | at least 45 | 65.6 | 79.4 | 56.4 | met |
+| start-up settling (us) | at most 100 | 0.52 | 4.02 | 0.0 | met |
+| model -3 dB frequency against transistors (%) | at most 3 | | | | not built |
+
+The project's own rows:
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| cell total gm over common mode (%) | at most 15 | 8.92 | 10.23 | 8.17 | met |
+| cell k over common mode (%) | at most 2 | 0.31 | 0.86 | 1.03 | met |
+| cell k at mid-rail (%) | at most 0.5 | 0.11 | 0.10 | 0.36 | met |
+| Z/X ratio at 1 kHz (%) | at most 0.5 | 0.32 | 0.38 | 0.30 | met |
+| Z/X magnitude to 300 kHz (%) | at most 0.3 | 1.72 | 2.57 | 1.20 | missed |
+| Z/X phase to 300 kHz (deg) | at most 0.5 | 8.42 | 10.62 | 6.77 | missed |
+| Z error current, sigma of 30 samples (uA) | at most 0.35 | 0.475 | | | missed |
+| THD at 50 kHz, 120 mVpp input, 1.62 V (dB) | at most -60 | -36.2 | -43.1 | -32.1 | missed |
+| THD at 1.62 V, worst of 10 mismatch samples (dB) | at most -60 | -29.6 | | | missed |
+| unity-gain frequency, bp follower (MHz) | at least 10 | 3.72 | 4.67 | 5.06 | missed |
+| unity-gain frequency, sum follower (MHz) | at least 10 | 3.80 | 5.06 | 5.19 | missed |
+| unity-gain frequency, lp follower (MHz) | at least 10 | 6.02 | 6.29 | 5.91 | missed |
+
+The total input gm of the cell at ss_cold (1.62 V, -40 C) has no dead zone from 0.1 V to 1.52 V common mode: it stays within 10.2 % of its mid-rail value (gm_cm bench, same run).
 
 ## Interface
 
@@ -41,7 +80,7 @@ make test
 
 `make test` (which .ci/run calls) runs the tests of the benches' measurements and then `signoff run` on every configuration in signoff/, and prints the open items. `make channel` runs the main job, the whole channel from power-up at the typical corner. `make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner.
 
-CI_TIME
+One whole run of .ci/run in a fresh clone took 6 min 29 s of wall time (45 min of processor time) on this project's 8-core machine, most of it in the mismatch runs and the distortion transients. The figure is a benchmark, not a timed test.
 
 ## Layout of the repository
 
