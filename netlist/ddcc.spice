@@ -35,7 +35,7 @@ xpbw bias_wide bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as
 xptail1 tail_p1_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.6 ps=240.6  ; 2.5 ua tail, pair one, long for output resistance
 xptail1c tail_p1 casc_ptail tail_p1_s VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  ; holds the tail while pair one follows the common mode
 xptail2 tail_p2_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.6 ps=240.6  ; 2.5 ua tail, pair two
-xptail2c tail_p2 casc_ptail tail_p2_s VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xptail2c tail_p2 casc_ptail tail_p2_s VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  ; tail cascode, wide for headroom at 1.62 v
 xnpt casc_ptail vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
 xppt casc_ptail casc_ptail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; about 0.15 v across the tails
 
@@ -43,45 +43,45 @@ xppt casc_ptail casc_ptail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58
 xpsteer steer switch tail_p1 tail_p1 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6  ; matches one input pfet
 xpct casc_tail IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
 xnct casc_tail casc_tail VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.15 v across the mirror
-xnsteerc steer casc_tail steer_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnsteerc steer casc_tail steer_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; short cascode, low vds on the mirror input
 xnsteer steer_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; steered current in
 xntail1 tail_n1_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=2 ad=6.525 as=6.525 pd=45.58 ps=45.58  ; three quarters, n gm per ua is higher
-xntail1c tail_n1 casc_tail tail_n1_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xntail1c tail_n1 casc_tail tail_n1_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; same cascode as the mirror input
 xntail2 tail_n2_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=2 ad=6.525 as=6.525 pd=45.58 ps=45.58  ; three quarters
-xntail2c tail_n2 casc_tail tail_n2_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xntail2c tail_n2 casc_tail tail_n2_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; same cascode as the mirror input
 xnsub2 sub2_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; the whole steered current
-xnsub2c tail_p2 casc_tail sub2_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnsub2c tail_p2 casc_tail sub2_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; same cascode as the mirror input
 xnfill fill_s steer VSS VSS sky130_fd_pr__nfet_01v8_lvt w=22.5 l=2 ad=6.525 as=6.525 pd=45.58 ps=45.58  ; three quarters, the n pull on each folding node
-xnfillc steer_p casc_tail fill_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnfillc steer_p casc_tail fill_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; same cascode as the mirror input
 xpfill steer_p steer_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=4 ad=26.1 as=26.1 pd=180.6 ps=180.6  ; wide, low vdsat at the folding nodes
-xpfilla fold_a steer_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=4 ad=26.1 as=26.1 pd=180.6 ps=180.6
-xpfillb fold_b steer_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=4 ad=26.1 as=26.1 pd=180.6 ps=180.6
+xpfilla fold_a steer_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=4 ad=26.1 as=26.1 pd=180.6 ps=180.6  ; matches xpfill
+xpfillb fold_b steer_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=4 ad=26.1 as=26.1 pd=180.6 ps=180.6  ; matches xpfill
 
 * pair one, y1 and y2
 xn1a fold_b Y1 tail_n1 tail_n1 sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6  ; weak inversion
-xn1b fold_a Y2 tail_n1 tail_n1 sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xn1b fold_a Y2 tail_n1 tail_n1 sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6  ; matches xn1a
 xp1a fold_f Y1 tail_p1 tail_p1 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6  ; weak inversion
-xp1b fold_e Y2 tail_p1 tail_p1 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6
+xp1b fold_e Y2 tail_p1 tail_p1 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6  ; matches xp1a
 
 * pair two, y3 and xf
-xn2a fold_b Y3 tail_n2 tail_n2 sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xn2b fold_a XF tail_n2 tail_n2 sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xp2a fold_f Y3 tail_p2 tail_p2 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6
-xp2b fold_e XF tail_p2 tail_p2 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6
+xn2a fold_b Y3 tail_n2 tail_n2 sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6  ; same as pair one, so that k is 1
+xn2b fold_a XF tail_n2 tail_n2 sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6  ; same as pair one, so that k is 1
+xp2a fold_f Y3 tail_p2 tail_p2 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6  ; same as pair one, so that k is 1
+xp2b fold_e XF tail_p2 tail_p2 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6  ; same as pair one, so that k is 1
 
 * folded cascode
 xptopa fold_a bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; 4 ua, the floating current, sets the folding node poles
-xptopb fold_b bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=144.6 ps=144.6
+xptopb fold_b bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; matches xptopa
 xpca float_top casc_p fold_a VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; long for loop gain, wide for headroom at ff_hot
-xpcb gate_p casc_p fold_b VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xpcb gate_p casc_p fold_b VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; matches xpca
 xnce mirror casc_n fold_e VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; long for loop gain
-xncf gate_n casc_n fold_f VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xncf gate_n casc_n fold_f VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; matches xnce
 xnmire fold_e mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; about 11 ua, small for a fast mirror pole
-xnmirf fold_f mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xnmirf fold_f mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; matches xnmire
 
 * floating source and class-ab control
 xpfs mirror ab_p float_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; copy of the class-ab pair
-xnfs float_top ab_n mirror VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnfs float_top ab_n mirror VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copy of the class-ab pair
 xpab gate_n ab_p gate_p VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 2 ua at rest
 xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2 ua at rest
 
@@ -90,14 +90,14 @@ xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 * followers with R1 or R2 on x a second unity crossing near 30 mhz.
 xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; 17 ua at rest, l = 1 for output resistance
 xpoxc X out_casc_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=55.68 as=55.68 pd=384.6 ps=384.6  ; long for z output resistance, wide for about 0.1 v vdsat
-xnoxc X out_casc_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6
+xnoxc X out_casc_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6  ; as the pfet cascode, for z output resistance and low vdsat
 xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 17 ua at rest, l = 1 for output resistance
 
 * z output, a copy of x
-xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 pd=144.6 ps=144.6
-xpozc Z out_casc_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=55.68 as=55.68 pd=384.6 ps=384.6
-xnozc Z out_casc_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6
-xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; exact copy of xpox
+xpozc Z out_casc_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=55.68 as=55.68 pd=384.6 ps=384.6  ; exact copy of xpoxc, same gate bias
+xnozc Z out_casc_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6  ; exact copy of xnoxc, same gate bias
+xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; exact copy of xnox
 
 * compensation
 * miller caps from x straight to the output gates. the cascode nodes are not low enough in
@@ -107,8 +107,8 @@ xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.
 * the bottom plates face the resistors to keep x light.
 xccp X comp_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; 0.8 pf, 55 deg at ff_hot with 30 ua out of x
 xrzp comp_p gate_p VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; about 20 kohm, zero near the 2 pf load pole
-xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrzn comp_n gate_n VSS sky130_fd_pr__res_high_po w=0.69 l=41
+xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; as xccp
+xrzn comp_n gate_n VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; as xrzp
 
 * wire loads
 cwx X VSS 10f
