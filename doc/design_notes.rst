@@ -2,7 +2,13 @@ Design notes
 ============
 
 Each note records a failure met while designing the channel, its cause and
-its fix. Figures are from the schematic unless a note says otherwise.
+its fix. Every figure is from the schematic, at the corner the note names,
+and from the cell version the note describes. It was made either by one
+bench run with ``signoff sim signoff/channel.toml BENCH --corner CORNER``
+(the bench named in the note) or by a scratch copy of such a run's deck
+with more nodes probed, where the note speaks of a probe, a sweep or a
+transient. These runs are not repeated by CI, whose figures are in the
+README.
 
 Conveyor cell
 -------------
