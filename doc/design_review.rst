@@ -184,12 +184,13 @@ changed plan, with hand calculations and behavioural decks.
        (2.1 % at ff_hot), and the -3 dB frequency fell 1 %.
      - margin loss, filter_q
      - C1 and C2 return to VREF. On the first-cut cell Q fell from 0.749 to
-       0.735 at ff_hot.
+       0.735 at ff_hot (filter bench, ``signoff sim``, schematic).
      - filter_q row at every corner
    * - 17
      - The followers' lag raises Q, most at ff_hot (f0 132 kHz). With
-       single-pole followers Q rose 6.1 % at a 5 MHz unity-gain frequency
-       and 3.1 % at 10 MHz, and the Z/X magnitude of bp and lp adds 0.5 %.
+       single-pole followers in the reviewer's behavioural deck Q rose 6.1 %
+       at a 5 MHz unity-gain frequency and 3.1 % at 10 MHz, and the Z/X
+       magnitude of bp and lp adds 0.5 %.
      - likely miss, filter_q
      - Follower unity-gain frequency of at least 10 MHz in place, and the Q
        budget restated with these terms.
