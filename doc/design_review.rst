@@ -194,7 +194,8 @@ changed plan, with hand calculations and behavioural decks.
      - likely miss, filter_q
      - Follower unity-gain frequency of at least 10 MHz in place, and the Q
        budget restated with these terms.
-     - ugf_bp, ugf_sum and ugf_lp rows (stability bench), filter_q row
+     - ugf_bp, ugf_sum and ugf_lp rows (stability bench), still missed at
+       3.7 to 6.3 MHz and listed as pending, filter_q row (met)
    * - 18
      - The followers' offset steps across their input transition. A
        one-sigma step of 2.6 mV, 0.1 V wide, on a 0.6 V peak gives
