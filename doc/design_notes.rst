@@ -170,3 +170,17 @@ Reference above the supply at ss_cold
    1.635 V at ss_cold and needed 0.9 V of output compliance. Wide devices
    near weak inversion (8/2 and 8/1) brought IBIAS to 1.26 V and the 1 %
    compliance to 0.52 V.
+
+Sign-off configuration
+----------------------
+
+Fault patch out of date
+   Comments added beside the output devices changed the context lines of
+   the planted fault's patch, so it no longer applied and the faults check
+   failed with an error. The patch was made again from the commented
+   netlist. Any edit near xpozc must remake it.
+
+Stretch rows on the pending list
+   The sign-off tool refuses a pending row under which nothing fails, and a
+   missed stretch row only prints a note. The unmet stretch figures (noise
+   and THD against amplitude) stand on the list under keys with no colon.
