@@ -1,4 +1,4 @@
-channel harmonic distortion at 10 kHz
+channel harmonic distortion of a full-swing tone
 
 .include netlist/inst_amp.spice
 .include netlist/biquad.spice
@@ -8,7 +8,7 @@ channel harmonic distortion at 10 kHz
 
 .param freq = 10k
 .param amplitude = 30m
-.param settle = {1/freq}
+.param settle = 100u
 .param stop = {settle + 6/freq}
 
 vdd VDD 0 {vdd}
@@ -81,9 +81,11 @@ let harmonics = amp[2, 9]
 let thd_db = 10 * log10(mean(harmonics^2) * 8) - 20 * log10(amp[1])
 let hd2_db = 20 * log10(amp[2] / amp[1])
 let hd3_db = 20 * log10(amp[3] / amp[1])
+let out_vpp = vecmax(y) - vecmin(y)
 echo "thd_db = $&thd_db"
 echo "hd2_db = $&hd2_db"
 echo "hd3_db = $&hd3_db"
+echo "out_vpp = $&out_vpp"
 quit 0
 .endc
 

@@ -218,5 +218,5 @@ model (two 500 ohm legs at VDD/2), VREF from VDD/2 through 100 ohm and
 IBIAS from a 10 uA source with 10 Mohm in parallel, and loads OUT with
 2 pF || 20 kohm to VREF. The benches, their analyses and figures are those
 of the reviewed plan, with the summing conveyor's loop now the sum
-follower's, and one more bench (swing50k) that drives a 1.2 Vpp 50 kHz
+follower's, and one more run of the thd bench that drives a 1.2 Vpp 50 kHz
 signal through the filter's passband.

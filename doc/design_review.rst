@@ -138,7 +138,7 @@ specification. Each was run in its shortest form on the first-cut cell.
      - blocks function in the passband
      - The biquad was rebuilt from three unity followers, whose pairs see
        only loop error (see the architecture's Biquad section).
-     - thd_50k row (swing50k bench, 120 mVpp at 50 kHz, 1.62 V)
+     - thd_50k row (thd bench at 50 kHz, 120 mVpp, 1.62 V)
    * - 14
      - VREF has 100 ohm source impedance and carries the signal currents of
        R_X, R_Z, the filter resistors, the ADC load and two Z outputs, so it

@@ -35,7 +35,7 @@ LOOPS = ("inst", "sum", "bp", "lp", "buffer")
 FIGURES = {
     "gain": ["gain"], "flatness": ["deviation_pct"], "filter": ["q", "f0_khz"], "power": ["power_mw"],
     "startup": ["settle_us"], "channel": ["gain"], "noise": ["noise_nv"], "offset": ["offset_mv"],
-    "cmrr": ["cmrr_db"], "thd": ["thd_db", "hd2_db", "hd3_db"], "swing50k": ["thd_db", "out_vpp"],
+    "cmrr": ["cmrr_db"], "thd": ["thd_db", "hd2_db", "hd3_db", "out_vpp"],
     "stability": [f"pm_{loop}" for loop in LOOPS] + [f"ugf_{loop}_mhz" for loop in LOOPS],
     "gm_cm": ["gm_spread_pct", "k_spread_pct", "k_mid_error_pct"],
     "ztransfer": ["zx_ratio_error_pct", "zx_mag_error_pct", "zx_phase_deg", "zerr_ua"],
@@ -226,9 +226,10 @@ def cases():
         fails("thd", "drifting", linear, {"drift": "10m"}),
         fails("thd", "five_periods", linear, {"stop": "{settle + 5/freq}"}),
 
-        known("swing50k", "bent", bent, {"b2": 0.004, "b3": 0.01}, thd_db=(swing_thd, 0.01), out_vpp=(swing_bent, 1e-3)),
-        known("swing50k", "linear", linear, {}, out_vpp=(swing, 1e-3)),
-        fails("swing50k", "half_swing", linear, {"g": 5}),
+        known("thd", "bent_50k", bent, {"b2": 0.004, "b3": 0.01, "freq": "50k"}, thd_db=(swing_thd, 0.01),
+              out_vpp=(swing_bent, 1e-3)),
+        known("thd", "linear_50k", linear, {"freq": "50k"}, out_vpp=(swing, 1e-3)),
+        fails("thd", "half_swing_50k", linear, {"g": 5, "freq": "50k"}),
 
         known("stability", "plain", "loops.spice", {}, **stability()),
         known("stability", "worst_first", "loops.spice", WORST_FIRST, **stability(**WORST_FIRST)),
