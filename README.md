@@ -80,7 +80,7 @@ make test
 
 `make test` (which .ci/run calls) runs the tests of the benches' measurements and then `signoff run` on every configuration in signoff/, and prints the open items. `make channel` runs the main job, the whole channel from power-up at the typical corner. `make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner.
 
-One whole run of .ci/run in a fresh clone took 6 min 29 s of wall time (45 min of processor time) on this project's 8-core machine, most of it in the mismatch runs and the distortion transients. The figure is a benchmark, not a timed test.
+One whole run of .ci/run in a fresh clone took 7 min 30 s of wall time (52 min of processor time) on this project's 8-core machine, most of it in the mismatch runs and the distortion transients. The figure is a benchmark, not a timed test.
 
 ## Layout of the repository
 
