@@ -6,7 +6,14 @@ loop gain of the channel's five conveyor loops
 .include bench/fixture.spice
 
 vdd VDD 0 {vdd}
-xref VREF 0 vref_source
+
+* reference source with its largest resistance, a 1 F bypass that makes it stiff from 10 Hz up,
+* and a probe that drives VREF against the source to read the channel's admittance there
+.param rsource = 100
+vref mid 0 {vdd/2}
+rref mid ref_side {rsource}
+cref mid ref_side 1
+vp_vref ref_side VREF dc 0 ac 0
 xib IBIAS VDD ibias_source
 
 * bridge, moved to each dc point from the control block
@@ -43,6 +50,7 @@ ip_buffer 0 OUT dc 0 ac 0
 .control
 set num_threads=1
 save OUT VREF x_inst x_sum x_bp x_lp vp_inst#branch vp_sum#branch vp_bp#branch vp_lp#branch vp_buffer#branch
++ vp_vref#branch
 
 * dc points as bridge voltages: quiescent, common mode at 0.1 V and VDD - 0.1 V,
 * then +60 mV and -60 mV differential at mid-rail
@@ -56,13 +64,16 @@ let dm[4] = -60m
 let plus = cm + dm / 2
 let minus = cm - dm / 2
 let expect = 10 * dm
+let rsource = @rref[resistance]
+set vrefworst = 1000
 
-foreach loop inst sum bp lp buffer
+foreach loop inst sum bp lp buffer vref
   set xnode = x_$loop
   strcmp isbuffer $loop buffer
   if $isbuffer = 0
     set xnode = OUT
   end
+  strcmp isvref $loop vref
   set pmworst = 1000
   set ugfworst = 1e12
 
@@ -80,67 +91,119 @@ foreach loop inst sum bp lp buffer
       quit 1
     end
 
-    * voltage run, then current run
-    alter vp_$loop acmag = 1
-    ac dec 40 10 1g
-    set vplot = $curplot
-    alter vp_$loop acmag = 0
-    alter ip_$loop acmag = 1
-    ac dec 40 10 1g
-    set iplot = $curplot
-    alter ip_$loop acmag = 0
-    strcmp fresh $vplot $iplot
-    if $fresh = 0
-      echo "error: $loop point $point, an ac run is missing"
+    if $isvref = 0
+      * VREF driven against its stiff source: rsource times the channel's admittance at VREF is the ratio
+      * whose Nyquist plot decides stability with any source resistance from 0 to rsource
+      alter vp_vref acmag = 1
+      ac dec 40 10 1g
+      alter vp_vref acmag = 0
+      let gain = const.rsource * i(vp_vref) / v(VREF)
+      let gaindb = db(gain)
+      let phase = 180 / pi * cph(gain)
+
+      * a crossing of the negative real axis outside the unit circle is a source resistance in range
+      * that closes an unstable loop, and so is a dc ratio at or beyond -1
+      let last = length(gain) - 1
+      let re = real(gain)
+      let im = imag(gain)
+      let flips = (im[1, last] * im[0, last - 1] le 0) * (re[1, last] lt 0) * (gaindb[1, last] ge 0)
+      let unsafe = vecmax(flips)
+      if unsafe gt 0 or re[0] le -1
+        echo "error: point $point, a VREF source below $&rsource ohm leaves the channel unstable"
+        quit 1
+      end
+    else
+      * Tian's voltage run, then current run, with VREF stiff so that its return stays out of the loop
+      alter vp_$loop acmag = 1
+      ac dec 40 10 1g
+      set vplot = $curplot
+      alter vp_$loop acmag = 0
+      alter ip_$loop acmag = 1
+      ac dec 40 10 1g
+      set iplot = $curplot
+      alter ip_$loop acmag = 0
+      strcmp fresh $vplot $iplot
+      if $fresh = 0
+        echo "error: $loop point $point, an ac run is missing"
+        quit 1
+      end
+      let v1 = {$vplot}.v($xnode)
+      let i1 = {$vplot}.i(vp_$loop)
+      let v2 = v($xnode)
+      let i2 = i(vp_$loop)
+      let gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+      let gaindb = db(gain)
+      let phase = 180 / pi * cph(gain)
+      let last = length(gain) - 1
+
+      let dcsign = real(gain[0])
+      if dcsign le 0
+        echo "error: $loop point $point, the return ratio is not negative feedback at the lowest frequency"
+        quit 1
+      end
+    end
+
+    * above the sweep, a conveyor loop must be below unity and the VREF ratio must be capacitive
+    let top = phase[last]
+    while top gt 180
+      let top = top - 360
+    end
+    while top le -180
+      let top = top + 360
+    end
+    if gaindb[last] ge 0 and ($isvref ne 0 or abs(top - 90) gt 45)
+      echo "error: $loop point $point, the ratio cannot be judged above the sweep"
       quit 1
     end
 
-    * Tian's combination of the two runs
-    let v1 = {$vplot}.v($xnode)
-    let i1 = {$vplot}.i(vp_$loop)
-    let v2 = v($xnode)
-    let i2 = i(vp_$loop)
-    let gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-    let gaindb = db(gain)
-    let phase = 180 / pi * cph(gain)
-
-    * the loop's own crossing is the last one, falling, with no other within a decade below it.
-    * the filter loop and the VREF return close around the same conveyor and can add a crossing
-    * near the filter corner, far below.
-    let ugf = -1
-    meas ac ugf when gaindb=0 cross=last
-    if ugf le 0
-      echo "error: $loop point $point, loop gain never crosses unity"
-      quit 1
-    end
-    let last = length(gaindb) - 1
+    * every unity crossing is judged by its angle from -1
     let above = gaindb gt 0
-    let near = frequency ge ugf / 10
-    let crossings = mean(abs(above[1, last] - above[0, last - 1]) * near[1, last]) * last
-    let tail = gaindb[last]
-    if abs(crossings - 1) gt 0.5 or tail ge 0
-      echo "error: $loop point $point, $&crossings unity crossings near $&ugf Hz"
+    let crossings = mean(abs(above[1, last] - above[0, last - 1])) * last
+    let pm = 180
+    let ugf = 0
+    let count = 0
+    while count lt crossings
+      let count = count + 1
+      let fcross = -1
+      let pcross = -1e6
+      meas ac fcross when gaindb=0 cross=$&count
+      meas ac pcross find phase at=fcross
+      if fcross le 0 or pcross le -1e6
+        echo "error: $loop point $point, unity crossing $&count not found"
+        quit 1
+      end
+      let angle = pcross
+      while angle gt 180
+        let angle = angle - 360
+      end
+      while angle le -180
+        let angle = angle + 360
+      end
+      let margin = 180 - abs(angle)
+      echo "$loop point $point: unity gain at $&fcross Hz, phase $&pcross deg, margin $&margin deg"
+      if margin lt pm
+        let pm = margin
+      end
+      let ugf = fcross
+    end
+    if $isvref ne 0 and crossings lt 1
+      echo "error: $loop point $point, no unity crossing"
       quit 1
     end
 
-    let phase_ugf = -1e6
-    meas ac phase_ugf find phase at=ugf
-    if phase_ugf le -1e6
-      echo "error: $loop point $point, phase margin not found"
-      quit 1
+    * lag past -180 deg above unity is conditional stability, and its depth is the margin
+    let lagged = phase * above + 1e6 * (1 - above)
+    let lag = vecmin(lagged)
+    if lag le -180 and 180 + lag lt pm
+      let pm = 180 + lag
+      echo "$loop point $point: phase reaches $&lag deg above unity gain"
     end
-    let pm = 180 + phase_ugf
-    while pm gt 180
-      let pm = pm - 360
-    end
-    while pm le -180
-      let pm = pm + 360
-    end
-    echo "$loop point $point: phase margin $&pm deg, unity gain at $&ugf Hz"
+
+    echo "$loop point $point: phase margin $&pm deg"
     if pm lt $pmworst
       set pmworst = "$&pm"
     end
-    if ugf lt $ugfworst
+    if $isvref ne 0 and ugf lt $ugfworst
       set ugfworst = "$&ugf"
     end
   end
@@ -156,6 +219,7 @@ echo "pm_sum = $pm_sum"
 echo "pm_bp = $pm_bp"
 echo "pm_lp = $pm_lp"
 echo "pm_buffer = $pm_buffer"
+echo "pm_vref = $pm_vref"
 echo "ugf_inst_mhz = $ugf_inst"
 echo "ugf_sum_mhz = $ugf_sum"
 echo "ugf_bp_mhz = $ugf_bp"

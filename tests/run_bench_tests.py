@@ -34,9 +34,9 @@ SPARE = ".param " + " ".join(f"signoff_spare{n}=0" for n in range(100))
 LOOPS = ("inst", "sum", "bp", "lp", "buffer")
 FIGURES = {
     "gain": ["gain"], "flatness": ["deviation_pct"], "filter": ["q", "f0_khz"], "power": ["power_mw"],
-    "startup": ["settle_us"], "channel": ["gain"], "noise": ["noise_nv"], "offset": ["offset_mv"],
+    "startup": ["settle_us", "settle_fast_us", "settle_slow_us"], "channel": ["gain"], "noise": ["noise_nv"], "offset": ["offset_mv"],
     "cmrr": ["cmrr_db"], "thd": ["thd_db", "hd2_db", "hd3_db", "out_vpp"],
-    "stability": [f"pm_{loop}" for loop in LOOPS] + [f"ugf_{loop}_mhz" for loop in LOOPS],
+    "stability": [f"pm_{loop}" for loop in LOOPS] + [f"ugf_{loop}_mhz" for loop in LOOPS] + ["pm_vref"],
     "gm_cm": ["gm_spread_pct", "k_spread_pct", "k_mid_error_pct"],
     "ztransfer": ["zx_ratio_error_pct", "zx_mag_error_pct", "zx_phase_deg", "zerr_ua"],
 }
@@ -98,33 +98,88 @@ def bend(freq, b2, b3):
     return db(math.hypot(second, third) / first), db(second / first), db(third / first), 2 * a + 2 * b3 * a ** 3
 
 
+def unwrapped(values):
+    """Continuous phase in degrees, as ngspice's cph gives it from the first point."""
+    phases = [math.degrees(cmath.phase(values[0]))]
+    for value in values[1:]:
+        step = math.degrees(cmath.phase(value)) - phases[-1]
+        phases.append(phases[-1] + step - 360 * round(step / 360))
+    return phases
+
+
+def margins(ratio):
+    """Worst margin and last unity crossing of a return ratio on the bench's sweep, 40 points a decade from 10 Hz
+    to 1 GHz: the angle from -1 at every unity crossing, or the depth of a lag past -180 deg above unity."""
+    grid = [10 * 10 ** (n / 40) for n in range(321)]
+    values = [ratio(f) for f in grid]
+    phases = unwrapped(values)
+    worst, last = 180, None
+    for n in range(320):
+        if (abs(values[n]) > 1) != (abs(values[n + 1]) > 1):
+            low, high = grid[n], grid[n + 1]
+            for _ in range(60):
+                middle = math.sqrt(low * high)
+                low, high = (middle, high) if (abs(ratio(middle)) > 1) == (abs(values[n]) > 1) else (low, middle)
+            phase = phases[n] + math.remainder(math.degrees(cmath.phase(ratio(low))) - phases[n], 360)
+            worst, last = min(worst, 180 - abs(math.remainder(phase, 360))), low
+    lag = min([phase for value, phase in zip(values, phases) if abs(value) > 1] or [0])
+    if lag <= -180:
+        worst = min(worst, 180 + lag)
+    return worst, last
+
+
+def lag_pair(f):
+    zero, pole = 1 / (2 * math.pi * 5.3052e-6), 1 / (2 * math.pi * (1586.2 + 5.3052) * 1e-6)
+    return ((1 + 1j * f / zero) / (1 + 1j * f / pole)) ** 2
+
+
+def resonance(f):
+    omega = 2 * math.pi * f
+    return 1 / (1 + 1j * omega * 3 * 253.3e-12 - omega ** 2 * 1e-6 * 253.3e-12)
+
+
+def inner(f, q):
+    return 1000 / (1 + 1j * f / (q * 2e3) - (f / 2e3) ** 2)
+
+
 def stability(**given):
     """Worst phase margin and lowest unity-gain frequency of each stand-in loop over the bench's five dc points."""
-    settings = {loop: dict(k=1000, alpha=0, p2=20e6, ro=1e-3, rin=1e12) for loop in LOOPS}
+    settings = {loop: dict(k=1000, alpha=0, p2=20e6, ro=1e-3, rin=1e12, sign=1, lag=0, nest=0, nestq=0.5,
+                          peak=0)
+                for loop in LOOPS}
     for name, value in given.items():
         key, loop = name.split("_", 1)
-        settings[loop][key] = value
+        if loop in settings:
+            settings[loop][key] = value
     points = [(VDD / 2, 0), (0.1, 0), (VDD - 0.1, 0), (VDD / 2, 0.06), (VDD / 2, -0.06)]
     expect = {}
     for loop, setting in settings.items():
-        margins, crossings = [], []
+        worst, crossings = [], []
         for cm, dm in points:
             # the 20 kohm ADC load pulls VREF through its 100 ohm source
             vref = VDD / 2 + 100 * 10 * dm / 20e3
             sense = cm + dm / 2 if loop == "inst" else vref + 10 * dm
-            k = setting["k"] * (1 + setting["alpha"] * (sense - 0.9))
+            k = setting["sign"] * setting["k"] * (1 + setting["alpha"] * (sense - 0.9))
             if loop == "inst":
                 load = 1 / (1 / 2e3 + 1 / setting["rin"])
                 k *= load / (setting["ro"] + load)
-            gain = lambda f: k / ((1 + 1j * f / 1e3) * (1 + 1j * f / setting["p2"]) * (1 + 1j * f / 200e6))
-            low, high = 1.0, 1e9
-            for _ in range(100):
-                middle = math.sqrt(low * high)
-                low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
-            margins.append(180 + math.degrees(cmath.phase(gain(low))))
-            crossings.append(low)
-        expect[f"pm_{loop}"] = (min(margins), 0.3)
+
+            def ratio(f, k=k, setting=setting):
+                forward = k / ((1 + 1j * f / 1e3) * (1 + 1j * f / setting["p2"]) * (1 + 1j * f / 200e6))
+                forward *= lag_pair(f) if setting["lag"] else 1
+                forward *= resonance(f) if setting["peak"] else 1
+                return forward / (1 + forward * setting["nest"] * inner(f, setting["nestq"]))
+
+            margin, crossing = margins(ratio)
+            worst.append(margin)
+            crossings.append(crossing)
+        expect[f"pm_{loop}"] = (min(worst), 0.3)
         expect[f"ugf_{loop}_mhz"] = (min(crossings) / 1e6, min(crossings) / 1e8)
+
+    # VREF carries the bench's 100 fF, the stand-in's cwvf 30 fF through its output source, and c_vref with r_vref
+    c_vref, r_vref = given.get("c_vref", 1e-15), given.get("r_vref", 1e-3)
+    admittance = lambda f: 2j * math.pi * f * (130e-15 + c_vref / (1 + 2j * math.pi * f * r_vref * c_vref))
+    expect["pm_vref"] = (margins(lambda f: 100 * admittance(f))[0], 0.3)
     return expect
 
 
@@ -148,6 +203,10 @@ WORST_FIRST = {"p2_inst": 2e6, "alpha_inst": 0.5, "alpha_sum": -0.5, "alpha_bp":
 WORST_LAST = {"p2_inst": 2e6, "alpha_inst": -0.5, "alpha_sum": 0.5, "alpha_bp": -0.5, "p2_lp": 1e6,
               "alpha_lp": 0.4, "p2_buffer": 5e6, "alpha_buffer": 0.3}
 INST_LOADED = {"ro_inst": 1e3, "rin_inst": 2e3}
+SUM_LOW_WORSE = {"nest_sum": 0.03, "nestq_sum": 0.5}
+LP_HIGH_WORSE = {"nest_lp": 0.01, "nestq_lp": 0.5, "p2_lp": 3e5}
+LP_CONDITIONAL = {"lag_lp": 1, "k_lp": 9e7}
+VREF_LOSSY = {"c_vref": "5p", "r_vref": 10}
 GM_HIGH_K_LOW = {"gm_slope": 0.1, "gm_curve": 0.05, "k_slope": -0.01, "k_curve": 0.01, "k0": 1.003}
 GM_LOW_K_HIGH = {"gm_slope": 0.1, "gm_curve": -0.02, "k_slope": -0.01, "k_curve": -0.01, "k0": 0.996}
 R2_WORSE = {"z_gain": 1.004, "z_leak": -0.16e-6, "z_pole": 30e6, "z_error": 0.2e-6}
@@ -190,10 +249,17 @@ def cases():
         fails("power", "generator", "loaded_channel.spice", {"load": "-1m"}),
         fails("power", "no_channel", "absent_channel.spice", {}),
 
-        known("startup", "ringing", "startup_ring.spice", {}, settle_us=(62, 0.05)),
+        known("startup", "ringing", "startup_ring.spice", {}, settle_us=(62, 0.05), settle_slow_us=(62, 0.05)),
         known("startup", "rising", "startup_rise.spice", {}, settle_us=(57.6, 0.05)),
         known("startup", "quiet", "startup_quiet.spice", {}, settle_us=(0, 1e-6)),
+        known("startup", "late_after_slow_ramp", "startup_late.spice", {}, settle_us=(84, 0.05),
+              settle_fast_us=(4.8, 0.05), settle_slow_us=(84, 0.05)),
         fails("startup", "drifting", "startup_drift.spice", {}),
+        fails("startup", "dead", "startup_quiet.spice", {"g": 0}),
+        fails("startup", "half_gain", "startup_quiet.spice", {"g": 5}),
+        fails("startup", "inverted", "startup_quiet.spice", {"g": -10}),
+        fails("startup", "garbled", "garbled_channel.spice", {}),
+        fails("startup", "no_channel", "absent_channel.spice", {}),
 
         known("channel", "linear", linear, {}, gain=(at_1k, 2e-3)),
         known("channel", "tones", "tone_channel.spice", {}, gain=(6, 2e-3)),
@@ -235,8 +301,14 @@ def cases():
         known("stability", "worst_first", "loops.spice", WORST_FIRST, **stability(**WORST_FIRST)),
         known("stability", "worst_last", "loops.spice", WORST_LAST, **stability(**WORST_LAST)),
         known("stability", "inst_loaded", "loops.spice", INST_LOADED, **stability(**INST_LOADED)),
+        known("stability", "sum_low_crossing_worse", "loops.spice", SUM_LOW_WORSE, **stability(**SUM_LOW_WORSE)),
+        known("stability", "lp_high_crossing_worse", "loops.spice", LP_HIGH_WORSE, **stability(**LP_HIGH_WORSE)),
+        known("stability", "lp_conditional", "loops.spice", LP_CONDITIONAL, **stability(**LP_CONDITIONAL)),
+        known("stability", "vref_lossy_load", "loops.spice", VREF_LOSSY, **stability(c_vref=5e-12, r_vref=10)),
+        fails("stability", "bp_positive_at_dc", "loops.spice", {"sign_bp": -1}),
+        fails("stability", "vref_negative_load", "loops.spice", {"r_neg": -60}),
         fails("stability", "sum_below_unity", "loops.spice", {"k_sum": 0.5}),
-        fails("stability", "bp_peaking", "loops.spice", {"peak_bp": 1}),
+        known("stability", "bp_peaking", "loops.spice", {"peak_bp": 1}, **stability(peak_bp=1)),
         fails("stability", "lp_open", "loops.spice", {"k_lp": 0}),
         fails("stability", "no_blocks", "absent_loops.spice", {}),
 
@@ -328,10 +400,12 @@ def first_error(log):
     return lines[0][:120] if lines else ""
 
 
-def main():
+def main(benches):
     shutil.rmtree(WORK, ignore_errors=True)
     passed = failed = 0
     for case in cases():
+        if benches and case.bench not in benches:
+            continue
         try:
             ok, detail = judge(case, *run(case))
         except CannotRun as error:
@@ -343,4 +417,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

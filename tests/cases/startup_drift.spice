@@ -1,5 +1,7 @@
 * output that settles, then drifts by 10 mV in the last 50 us
+.param g = 10
 .subckt channel INP INN VREF IBIAS OUT LP BP VDD VSS
-vout OUT VREF pwl(0 300m 10u 300m 50u 0 250u 0 300u 10m)
+vshape shape 0 pwl(0 300m {ramp} 300m {ramp + 40u} 0 {ramp + 240u} 0 {ramp + 290u} 10m)
+bout OUT VREF v = {g} * v(INP, INN) + v(shape)
 ri IBIAS VSS 100k
 .ends channel

@@ -1,5 +1,7 @@
-* output that rises to 100 mV and enters the settling band at 67.6 us
+* output that rises to its final value and enters the settling band 57.6 us after the ramp
+.param g = 10
 .subckt channel INP INN VREF IBIAS OUT LP BP VDD VSS
-vout OUT VREF pwl(0 -200m 10u -200m 60u 50m 70u 100m 300u 100m)
+vshape shape 0 pwl(0 -300m {ramp} -300m {ramp + 50u} -50m {ramp + 60u} 0 {ramp + 290u} 0)
+bout OUT VREF v = {g} * v(INP, INN) + v(shape)
 ri IBIAS VSS 100k
 .ends channel
