@@ -34,26 +34,25 @@ let h = (v(LP) - v(VREF)) / (v(xdut.vf) - v(VREF))
 let hmag = mag(h)
 let hphase = cph(h) * 180 / pi
 
-* Q is |H| where the phase crosses -90 deg over |H| at 100 Hz, exact for a second-order low-pass
+* the phase must pass -90 deg, and the passband must be near unity
 let f90 = -1
-let m90 = -1
 meas ac f90 when hphase = -90 cross=1
-meas ac m90 find hmag when hphase = -90 cross=1
 let m0 = hmag[0]
-let q = m90 / m0
-let f0 = f90 / 1e3
-
-if f90 < 0 or m90 < 0
+if f90 lt 0
   echo "error: the phase of LP/vf never reaches -90 deg"
   quit 1
 end
-if m0 < 0.5 or m0 > 2
+if m0 lt 0.5 or m0 gt 2
   echo "error: LP/vf is $&m0 at 100 Hz, not near unity"
   quit 1
 end
 
-echo "q = $&q"
-echo "f0_khz = $&f0"
+* the response goes to the fit, which takes Q and f0 from its poles
+let real_part = real(h)
+let imag_part = imag(h)
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt real_part imag_part
 quit 0
 .endc
 

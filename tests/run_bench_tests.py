@@ -4,9 +4,11 @@ import dataclasses
 import math
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,6 +42,8 @@ FIGURES = {
     "gm_cm": ["gm_spread_pct", "k_spread_pct", "k_mid_error_pct"],
     "ztransfer": ["zx_ratio_error_pct", "zx_mag_error_pct", "zx_phase_deg", "zerr_ua"],
 }
+POSTS = {bench["name"]: bench["post"] for bench in tomllib.loads((ROOT / "signoff" / "channel.toml").read_text())["bench"]
+         if "post" in bench}
 NETLIST = re.compile(r"(?i)^\s*\.include\s+netlist/")
 VALUE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 ERROR = re.compile(r"(?im)^\s*(error\b(?!: measure)|fatal\b|warning( from checkvalid|: (upper|lower) limit))|"
@@ -59,6 +63,7 @@ class Case:
     params: dict
     expect: dict = None
     models: bool = False
+    response: str = None
 
 
 def known(bench, name, standins, params, models=False, **expect):
@@ -67,6 +72,25 @@ def known(bench, name, standins, params, models=False, **expect):
 
 def fails(bench, name, standins, params, models=False):
     return Case(bench, name, tuple(standins.split()), params, None, models)
+
+
+def fitted(name, response, **expect):
+    """The filter's post script alone, on a response file written here."""
+    return Case("filter", name, (), {}, expect or None, response=response)
+
+
+def sweep(transfer, start=100, stop=10e6, per_decade=200):
+    count = round(per_decade * math.log10(stop / start))
+    lines = ["frequency real_part imag_part"]
+    for n in range(count + 1):
+        f = start * 10 ** (n / per_decade)
+        h = transfer(1j * f)
+        lines.append(f"{f:.10e} {h.real:.10e} {h.imag:.10e}")
+    return "\n".join(lines) + "\n"
+
+
+def biquad(f0, q, zero=math.inf, gain=1.0, extra=math.inf):
+    return lambda s: (gain * (1 + s / zero) / (1 + s / (q * f0) + (s / f0) ** 2) / (1 + s / extra))
 
 
 # expected figures
@@ -240,9 +264,22 @@ def cases():
 
         known("filter", "butterworth", lowpass, {}, q=(0.707, 2e-3), f0_khz=(100, 0.2)),
         known("filter", "peaking", lowpass, {"lp_f0": "40k", "lp_q": 2, "lp_gain": 0.8}, q=(2, 5e-3), f0_khz=(40, 0.1)),
+        known("filter", "zero_above", lowpass, {"lp_q": 0.7, "lp_zero": "1.5meg"}, q=(0.7, 2e-3), f0_khz=(100, 0.2)),
+        known("filter", "zero_near", lowpass, {"lp_f0": "80k", "lp_q": 0.75, "lp_zero": "400k"}, q=(0.75, 2e-3),
+              f0_khz=(80, 0.2)),
         fails("filter", "inverted", lowpass, {"lp_gain": -1}),
         fails("filter", "low_passband", lowpass, {"lp_gain": 0.3}),
         fails("filter", "garbled", "garbled_channel.spice", {}),
+
+        fitted("fit_zero_above", sweep(biquad(100e3, 0.696, zero=1.8e6)), q=(0.696, 1e-4), f0_khz=(100, 0.01)),
+        fitted("fit_zero_near_f0", sweep(biquad(120e3, 1.4, zero=500e3, gain=1.3)), q=(1.4, 1e-4), f0_khz=(120, 0.01)),
+        fitted("fit_right_half_plane_zero", sweep(biquad(81e3, 0.5, zero=-2e6)), q=(0.5, 1e-4), f0_khz=(81, 0.01)),
+        fitted("fit_third_pole_far", sweep(biquad(100e3, 0.707, extra=30e6)), q=(0.707, 2e-3), f0_khz=(100, 0.2)),
+        fitted("fit_third_pole_near", sweep(biquad(100e3, 0.707, extra=150e3))),
+        fitted("fit_first_order", sweep(lambda s: 1 / (1 + s / 100e3))),
+        fitted("fit_band_cut", sweep(biquad(100e3, 0.707), stop=200e3)),
+        fitted("fit_garbled", sweep(biquad(100e3, 0.707)).replace("e+05", "e+0x", 3)),
+        fitted("fit_empty", ""),
 
         known("power", "half_milliamp", "loaded_channel.spice", {"load": "500u"}, power_mw=(power(500e-6), 1e-4)),
         known("power", "one_milliamp", "loaded_channel.spice", {"load": "1m"}, power_mw=(power(1e-3), 1e-4)),
@@ -354,6 +391,9 @@ def deck(case):
 def run(case):
     folder = WORK / f"{case.bench}.{case.name}"
     folder.mkdir(parents=True)
+    if case.response is not None:
+        (folder / "response.txt").write_text(case.response)
+        return post(case, folder, 0, "")
     (folder / ".spiceinit").write_text(INIT.format(root=ROOT))
     (folder / "run.sp").write_text(deck(case))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
@@ -363,7 +403,19 @@ def run(case):
     except (OSError, subprocess.TimeoutExpired) as error:
         raise CannotRun(str(error).splitlines()[0])
     (folder / "run.log").write_text(done.stdout)
-    return done.returncode, done.stdout
+    return post(case, folder, done.returncode, done.stdout)
+
+
+def post(case, folder, code, log):
+    """The bench's post script, as the sign-off tool runs it after a deck that succeeded."""
+    if code != 0 or case.bench not in POSTS:
+        return code, log
+    try:
+        done = subprocess.run(shlex.split(POSTS[case.bench]), cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise CannotRun(str(error).splitlines()[0])
+    return done.returncode, log + done.stdout
 
 
 def judge(case, code, log):
