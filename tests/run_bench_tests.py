@@ -207,17 +207,17 @@ def stability(**given):
     return expect
 
 
-def ztransfer(z_gain, z_leak, z_pole, z_error):
+def ztransfer(z_gain, z_leak, z_pole, z_error, z_cap=0):
     """Ratio, magnitude and phase errors of the Z copy, worst of the R1 and R2 cells."""
     ratio = magnitude = phase = 0
 
     # R1 and R2 as the kit makes them at tt
     for load in (18.7623e3, 2 * 18.7623e3):
-        low = z_gain + z_leak * load
-        high = low / (1 + 1j * 300e3 / z_pole)
+        copy = lambda f: (z_gain + z_leak * load + 2j * math.pi * f * z_cap * load) / (1 + 1j * f / z_pole)
+        low, high = copy(1e3), copy(300e3)
         ratio = max(ratio, 100 * abs(low - 1))
-        magnitude = max(magnitude, 100 * abs(low - 1), 100 * abs(abs(high) - 1))
-        phase = max(phase, abs(math.degrees(cmath.phase(high))))
+        magnitude = max(magnitude, 100 * abs(abs(low) - 1), 100 * abs(abs(high) - 1))
+        phase = max(phase, abs(math.degrees(cmath.phase(low))), abs(math.degrees(cmath.phase(high))))
     return dict(zx_ratio_error_pct=(ratio, 0.002), zx_mag_error_pct=(magnitude, 0.002), zx_phase_deg=(phase, 0.002),
                 zerr_ua=(z_error * 1e6, 1e-4))
 
@@ -235,6 +235,8 @@ GM_HIGH_K_LOW = {"gm_slope": 0.1, "gm_curve": 0.05, "k_slope": -0.01, "k_curve":
 GM_LOW_K_HIGH = {"gm_slope": 0.1, "gm_curve": -0.02, "k_slope": -0.01, "k_curve": -0.01, "k0": 0.996}
 R2_WORSE = {"z_gain": 1.004, "z_leak": -0.16e-6, "z_pole": 30e6, "z_error": 0.2e-6}
 R1_WORSE = {"z_gain": 1.004, "z_leak": -0.05e-6, "z_pole": 10e6, "z_error": -0.2e-6}
+R2_PHASE_WORSE = {"z_gain": 0.998, "z_leak": 0, "z_pole": 10e6, "z_error": 0.1e-6, "z_cap": 1e-12}
+R1_PHASE_WORSE = {"z_gain": 0.998, "z_leak": 0, "z_pole": 10e6, "z_error": 0.1e-6, "z_cap": 0.1e-12}
 
 
 def cases():
@@ -261,6 +263,8 @@ def cases():
               deviation_pct=(worst_change(0.03, -0.02), 1e-3)),
         fails("flatness", "dead_at_low_rail", linear, {"slope": 1.25}),
         fails("flatness", "resting_high", linear, {"vos": 0.4}),
+        fails("flatness", "garbled", "garbled_channel.spice", {}),
+        fails("flatness", "no_channel", "absent_channel.spice", {}),
 
         known("filter", "butterworth", lowpass, {}, q=(0.707, 2e-3), f0_khz=(100, 0.2)),
         known("filter", "peaking", lowpass, {"lp_f0": "40k", "lp_q": 2, "lp_gain": 0.8}, q=(2, 5e-3), f0_khz=(40, 0.1)),
@@ -313,6 +317,8 @@ def cases():
         known("offset", "output_gain_5", linear, {"vos": "-10m", "g": 5}, offset_mv=(-2, 1e-3)),
         fails("offset", "dead", linear, {"g": 0}),
         fails("offset", "resting_high", linear, {"vos": 0.5}),
+        fails("offset", "garbled", "garbled_channel.spice", {}),
+        fails("offset", "no_channel", "absent_channel.spice", {}),
 
         known("cmrr", "matched", linear, {}, cmrr_db=(200, 1e-3)),
         known("cmrr", "acm_10m", linear, {"acm": 0.01}, cmrr_db=(60, 0.01)),
@@ -328,6 +334,8 @@ def cases():
         fails("thd", "half_swing", linear, {"g": 5}),
         fails("thd", "drifting", linear, {"drift": "10m"}),
         fails("thd", "five_periods", linear, {"stop": "{settle + 5/freq}"}),
+        fails("thd", "garbled", "garbled_channel.spice", {}),
+        fails("thd", "no_channel", "absent_channel.spice", {}),
 
         known("thd", "bent_50k", bent, {"b2": 0.004, "b3": 0.01, "freq": "50k"}, thd_db=(swing_thd, 0.01),
               out_vpp=(swing_bent, 1e-3)),
@@ -362,6 +370,8 @@ def cases():
 
         known("ztransfer", "r2_worse", cell, R2_WORSE, models=True, **ztransfer(**R2_WORSE)),
         known("ztransfer", "r1_worse", cell, R1_WORSE, models=True, **ztransfer(**R1_WORSE)),
+        known("ztransfer", "r2_phase_worse", cell, R2_PHASE_WORSE, models=True, **ztransfer(**R2_PHASE_WORSE)),
+        known("ztransfer", "r1_phase_worse", cell, R1_PHASE_WORSE, models=True, **ztransfer(**R1_PHASE_WORSE)),
         fails("ztransfer", "inverted", cell, {"z_gain": -1}, models=True),
         fails("ztransfer", "no_cell", "absent_cell.spice", {}, models=True),
     ]

@@ -9,6 +9,7 @@
 .param z_leak = 0
 .param z_pole = 1g
 .param z_error = 0
+.param z_cap = 0
 
 .subckt ddcc Y1 Y2 Y3 X XF Z IB VDD VSS
 bcm cm Y3 v = (v(Y1) + v(Y2)) / 2 - v(Y3)
@@ -24,8 +25,12 @@ bgn VSS gate_n i = {gm0} / 2 * (1 + {gm_slope} * v(cm, Y3) + {gm_curve} * v(cm, 
 rgp gate_p VSS 1meg
 rgn gate_n VSS 1meg
 
-* z copy through a pole, 1 V per A, plus a leak in proportion to v(X) and a fixed error current
-bcopy zc VSS v = {z_gain} * i(vsense) + {z_leak} * v(X, Y3)
+* z copy through a pole, 1 V per A, plus a leak in proportion to v(X), the current of a capacitance on X
+* and a fixed error current
+ecap xc VSS X Y3 1
+vcap xc xcap 0
+ccap xcap VSS {max(z_cap, 1e-24)}
+bcopy zc VSS v = {z_gain} * i(vsense) + {z_leak} * v(X, Y3) + i(vcap)
 rpole zc zp 1
 cpole zp VSS {1 / (6.283185307179586 * z_pole)}
 gz VSS Z zp VSS 1
