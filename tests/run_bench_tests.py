@@ -41,6 +41,7 @@ FIGURES = {
     "stability": [f"pm_{loop}" for loop in LOOPS] + [f"ugf_{loop}_mhz" for loop in LOOPS] + ["pm_vref"],
     "gm_cm": ["gm_spread_pct", "k_spread_pct", "k_mid_error_pct"],
     "ztransfer": ["zx_ratio_error_pct", "zx_mag_error_pct", "zx_phase_deg", "zerr_ua"],
+    "cell": ["x_rout_ohm", "x_drive_ua", "cell_current_ua", "cell_offset_mv"],
 }
 POSTS = {bench["name"]: bench["post"] for bench in tomllib.loads((ROOT / "signoff" / "channel.toml").read_text())["bench"]
          if "post" in bench}
@@ -222,6 +223,24 @@ def ztransfer(z_gain, z_leak, z_pole, z_error, z_cap=0):
                 zerr_ua=(z_error * 1e6, 1e-4))
 
 
+def x_output(x_rout, x_source, x_sink):
+    """Output resistance and drive of the stand-in's saturating X output, as the cell bench reads them."""
+    def shift(current, limit):
+        return x_rout * limit * math.atanh(current / limit)
+
+    resistances, drives = [x_rout], []
+    for limit in (x_source, x_sink):
+        # 100 mV across the 2 kohm pull, less the shift of X
+        current = 0
+        for _ in range(200):
+            current = (0.1 - shift(current, limit)) / 2e3
+        resistances.append(x_rout / (1 - (current / limit) ** 2))
+        drives.append(limit * math.tanh(1e-3 / (x_rout * limit)))
+    return dict(x_rout_ohm=(max(resistances), max(resistances) * 1e-3), x_drive_ua=(min(drives) * 1e6, 0.3))
+
+
+SOURCE_LIMITED = {"x_rout": 10, "x_source": "60u", "x_sink": "200u", "cell_iq": "70u"}
+SINK_LIMITED = {"x_rout": 10, "x_source": "200u", "x_sink": "60u", "cell_iq": "70u"}
 WORST_FIRST = {"p2_inst": 2e6, "alpha_inst": 0.5, "alpha_sum": -0.5, "alpha_bp": 0.5, "p2_lp": 1e6,
                "p2_buffer": 5e6, "alpha_buffer": -0.3}
 WORST_LAST = {"p2_inst": 2e6, "alpha_inst": -0.5, "alpha_sum": 0.5, "alpha_bp": -0.5, "p2_lp": 1e6,
@@ -374,6 +393,19 @@ def cases():
         known("ztransfer", "r1_phase_worse", cell, R1_PHASE_WORSE, models=True, **ztransfer(**R1_PHASE_WORSE)),
         fails("ztransfer", "inverted", cell, {"z_gain": -1}, models=True),
         fails("ztransfer", "no_cell", "absent_cell.spice", {}, models=True),
+
+        known("cell", "ideal_x", cell, {"x_offset": "0.5m", "k0": 1.003, "cell_iq": "70u"},
+              cell_offset_mv=(0.5 / 1.003, 1e-4), cell_current_ua=(70, 1e-3), x_rout_ohm=(1e-3, 1e-5),
+              x_drive_ua=((VDD / 2 - 0.5e-3) / 2e3 * 1e6, 0.1)),
+        known("cell", "offset_negative", cell, {"x_offset": "-0.8m", "k0": 0.8, "cell_iq": "45u"},
+              cell_offset_mv=(-1, 1e-4), cell_current_ua=(45, 1e-3)),
+        known("cell", "source_limited", cell, SOURCE_LIMITED, **x_output(10, 60e-6, 200e-6)),
+        known("cell", "sink_limited", cell, SINK_LIMITED, **x_output(10, 200e-6, 60e-6)),
+        fails("cell", "dead", cell, {"k0": 0, "cell_iq": "70u"}),
+        fails("cell", "inverted", cell, {"k0": -1, "cell_iq": "70u"}),
+        fails("cell", "no_supply_current", cell, {}),
+        fails("cell", "weak_x", cell, {"x_rout": 100, "x_source": "20u", "x_sink": "20u", "cell_iq": "70u"}),
+        fails("cell", "no_cell", "absent_cell.spice", {}),
     ]
 
 

@@ -10,14 +10,23 @@
 .param z_pole = 1g
 .param z_error = 0
 .param z_cap = 0
+.param x_offset = 0
+.param x_rout = 1m
+.param x_source = 1
+.param x_sink = 1
+.param cell_iq = 0
 
 .subckt ddcc Y1 Y2 Y3 X XF Z IB VDD VSS
 bcm cm Y3 v = (v(Y1) + v(Y2)) / 2 - v(Y3)
 rib VDD IB 100k
 
-* x from an ideal source, through the ammeter that z copies
-bx xi VSS v = v(Y3) + {k0} * (1 + {k_slope} * v(cm, Y3) + {k_curve} * v(cm, Y3)^2) * v(Y1, Y2)
-vsense xi X 0
+* x from an ideal source with an offset, through a resistance that saturates at the source and sink
+* limits, then the ammeter that z copies
+bx xi VSS v = v(Y3) + {k0} * (1 + {k_slope} * v(cm, Y3) + {k_curve} * v(cm, Y3)^2) * v(Y1, Y2) + {x_offset}
+bdrive xi xs i = (v(xi, xs) > 0 ? {x_source} : {x_sink})
++ * tanh(v(xi, xs) / ({x_rout} * (v(xi, xs) > 0 ? {x_source} : {x_sink})))
+vsense xs X 0
+iq VDD VSS {cell_iq}
 
 * half of the pair's short-circuit current into each class-ab gate
 bgp VSS gate_p i = {gm0} / 2 * (1 + {gm_slope} * v(cm, Y3) + {gm_curve} * v(cm, Y3)^2) * v(Y1, Y2)
