@@ -35,7 +35,7 @@ SPARE = ".param " + " ".join(f"signoff_spare{n}=0" for n in range(100))
 
 LOOPS = ("inst", "sum", "bp", "lp", "buffer")
 FIGURES = {
-    "gain": ["gain"], "flatness": ["deviation_pct"], "filter": ["q", "f0_khz"], "power": ["power_mw"],
+    "gain": ["gain"], "flatness": ["deviation_pct"], "filter": ["q", "f0_khz"], "power": ["power_mw", "power_tone_mw"],
     "startup": ["settle_us", "settle_fast_us", "settle_slow_us"], "channel": ["gain"], "noise": ["noise_nv"], "offset": ["offset_mv"],
     "cmrr": ["cmrr_db"], "thd": ["thd_db", "hd2_db", "hd3_db", "out_vpp"],
     "stability": [f"pm_{loop}" for loop in LOOPS] + [f"ugf_{loop}_mhz" for loop in LOOPS] + ["pm_vref"],
@@ -103,10 +103,10 @@ def worst_change(slope, curve):
     return 100 * max(abs(slope * d + curve * d * d) for d in steps)
 
 
-def power(load):
-    # the fixture's 10 uA and its 10 Mohm into the stand-in's 10 kohm
+def power(load, signal_load=0):
+    # the fixture's 10 uA and its 10 Mohm into the stand-in's 10 kohm, and the mean of |sin| on the signal load
     bias = (10e-6 + VDD / 10e6) / (1 / 10e3 + 1 / 10e6) / 10e3
-    return VDD * (load + bias) * 1e3
+    return VDD * (load + bias + signal_load * 2 / math.pi) * 1e3
 
 
 def noise(rx):
@@ -305,8 +305,13 @@ def cases():
         fitted("fit_empty", ""),
 
         known("power", "half_milliamp", "loaded_channel.spice", {"load": "500u"}, power_mw=(power(500e-6), 1e-4)),
-        known("power", "one_milliamp", "loaded_channel.spice", {"load": "1m"}, power_mw=(power(1e-3), 1e-4)),
+        known("power", "one_milliamp", "loaded_channel.spice", {"load": "1m"}, power_mw=(power(1e-3), 1e-4),
+              power_tone_mw=(power(1e-3), 1e-4)),
+        known("power", "signal_load", "loaded_channel.spice", {"load": "400u", "signal_load": "200u"},
+              power_mw=(power(400e-6), 1e-4), power_tone_mw=(power(400e-6, 200e-6), 2e-3)),
         fails("power", "generator", "loaded_channel.spice", {"load": "-1m"}),
+        fails("power", "half_swing", "loaded_channel.spice", {"g": 5}),
+        fails("power", "garbled", "garbled_channel.spice", {}),
         fails("power", "no_channel", "absent_channel.spice", {}),
 
         known("startup", "ringing", "startup_ring.spice", {}, settle_us=(62, 0.05), settle_slow_us=(62, 0.05)),
