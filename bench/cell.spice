@@ -132,7 +132,8 @@ foreach step 0 0.1 -0.1
   let z = v(X) / 1
   let rout = mag(1 / (1 / z - 1 / 2k))
   let worst = vecmax(rout)
-  echo "x output resistance $&worst ohm at $at uA"
+  let lowest = rout[0]
+  echo "x output resistance $&worst ohm up to 1 kHz, $&lowest ohm at 10 Hz, at $at uA"
   if worst gt $routworst
     set routworst = "$&worst"
   end
