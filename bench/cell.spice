@@ -54,7 +54,7 @@ if $same1 = 0 or $same2 = 0
   quit 1
 end
 let k = ($up - $down) / 20m
-echo "k = $&k"
+echo "gain ratio k is $&k"
 if k lt 0.5 or k gt 2
   echo "error: the cell's gain ratio k is out of range, offset not taken"
   quit 1
@@ -128,7 +128,14 @@ foreach step 0 0.1 -0.1
   op
   let at = (v(pull) - v(X)) / 2k * 1e6
   set at = "$&at"
+  set opplot = $curplot
   ac dec 10 10 1k
+  set acplot = $curplot
+  strcmp fresh $opplot $acplot
+  if $fresh = 0
+    echo "error: the ac run at $at uA is missing"
+    quit 1
+  end
   let z = v(X) / 1
   let rout = mag(1 / (1 / z - 1 / 2k))
   let worst = vecmax(rout)

@@ -1,4 +1,4 @@
-loop gain of the channel's five conveyor loops
+loop gain of the channel's five conveyor loops, and its VREF source range
 
 .include netlist/inst_amp.spice
 .include netlist/biquad.spice
@@ -65,7 +65,6 @@ let plus = cm + dm / 2
 let minus = cm - dm / 2
 let expect = 10 * dm
 let rsource = @rref[resistance]
-set vrefworst = 1000
 
 foreach loop inst sum bp lp buffer vref
   set xnode = x_$loop
@@ -94,9 +93,16 @@ foreach loop inst sum bp lp buffer vref
     if $isvref = 0
       * VREF driven against its stiff source: rsource times the channel's admittance at VREF is the ratio
       * whose Nyquist plot decides stability with any source resistance from 0 to rsource
+      set opplot = $curplot
       alter vp_vref acmag = 1
       ac dec 40 10 1g
       alter vp_vref acmag = 0
+      set acplot = $curplot
+      strcmp fresh $opplot $acplot
+      if $fresh = 0
+        echo "error: point $point, the ac run at VREF is missing"
+        quit 1
+      end
       let gain = const.rsource * i(vp_vref) / v(VREF)
       let gaindb = db(gain)
       let phase = 180 / pi * cph(gain)
@@ -162,7 +168,7 @@ foreach loop inst sum bp lp buffer vref
     let pm = 180
     let ugf = 0
     let count = 0
-    while count lt crossings
+    while count lt crossings - 0.5
       let count = count + 1
       let fcross = -1
       let pcross = -1e6
@@ -186,7 +192,7 @@ foreach loop inst sum bp lp buffer vref
       end
       let ugf = fcross
     end
-    if $isvref ne 0 and crossings lt 1
+    if $isvref ne 0 and crossings lt 0.5
       echo "error: $loop point $point, no unity crossing"
       quit 1
     end

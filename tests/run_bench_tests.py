@@ -35,16 +35,17 @@ SPARE = ".param " + " ".join(f"signoff_spare{n}=0" for n in range(100))
 
 LOOPS = ("inst", "sum", "bp", "lp", "buffer")
 FIGURES = {
-    "gain": ["gain"], "flatness": ["deviation_pct"], "filter": ["q", "f0_khz"], "power": ["power_mw", "power_tone_mw"],
-    "startup": ["settle_us", "settle_fast_us", "settle_slow_us"], "channel": ["gain"], "noise": ["noise_nv"], "offset": ["offset_mv"],
+    "gain": ["gain"], "flatness": ["deviation_pct"], "filter": ["q", "f0_khz"],
+    "power": ["power_mw", "power_tone_mw"], "startup": ["settle_us", "settle_fast_us", "settle_slow_us"],
+    "channel": ["gain"], "noise": ["noise_nv"], "offset": ["offset_mv"],
     "cmrr": ["cmrr_db"], "thd": ["thd_db", "hd2_db", "hd3_db", "out_vpp"],
     "stability": [f"pm_{loop}" for loop in LOOPS] + [f"ugf_{loop}_mhz" for loop in LOOPS] + ["pm_vref"],
     "gm_cm": ["gm_spread_pct", "k_spread_pct", "k_mid_error_pct"],
     "ztransfer": ["zx_ratio_error_pct", "zx_mag_error_pct", "zx_phase_deg", "zerr_ua"],
     "cell": ["x_rout_ohm", "x_drive_ua", "cell_current_ua", "cell_offset_mv"],
 }
-POSTS = {bench["name"]: bench["post"] for bench in tomllib.loads((ROOT / "signoff" / "channel.toml").read_text())["bench"]
-         if "post" in bench}
+BENCHES = tomllib.loads((ROOT / "signoff" / "channel.toml").read_text())["bench"]
+POSTS = {bench["name"]: bench["post"] for bench in BENCHES if "post" in bench}
 NETLIST = re.compile(r"(?i)^\s*\.include\s+netlist/")
 VALUE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 ERROR = re.compile(r"(?im)^\s*(error\b(?!: measure)|fatal\b|warning( from checkvalid|: (upper|lower) limit))|"
@@ -169,9 +170,8 @@ def inner(f, q):
 
 def stability(**given):
     """Worst phase margin and lowest unity-gain frequency of each stand-in loop over the bench's five dc points."""
-    settings = {loop: dict(k=1000, alpha=0, p2=20e6, ro=1e-3, rin=1e12, sign=1, lag=0, nest=0, nestq=0.5,
-                          peak=0)
-                for loop in LOOPS}
+    plain = dict(k=1000, alpha=0, p2=20e6, ro=1e-3, rin=1e12, sign=1, lag=0, nest=0, nestq=0.5, peak=0)
+    settings = {loop: dict(plain) for loop in LOOPS}
     for name, value in given.items():
         key, loop = name.split("_", 1)
         if loop in settings:
