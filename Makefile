@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all channel sim test bench-tests signoff pending case-summing clean
+.PHONY: all channel sim test bench-tests signoff pending case-summing crossings clean
 
 all: test
 
@@ -28,6 +28,23 @@ pending:
 # the reviewed plan's summing conveyor, driven as the filter would at 50 kHz
 case-summing:
 	signoff sim tests/cases/summing_conveyor.toml summing --corner tt
+
+# shortest bench of each block at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := gm_cm gain filter startup stability
+crossings:
+	@mkdir -p build/crossings
+	@status=0; \
+	for corner in ss_cold_rc_low ff_hot_low_supply; do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep -E '^(row|[a-z_]+ [a-z_]+:)' build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no figures"; status=1; }; \
+	  done; \
+	done; \
+	for corner in sf_cold sf_hot fs_cold fs_hot; do \
+	  signoff sim bench/crossings.toml gm_cm --corner $$corner > build/crossings/gm_cm.$$corner.log 2>&1 || status=1; \
+	  grep -E '^(row|gm_cm )' build/crossings/gm_cm.$$corner.log || { echo "gm_cm $$corner: no figures"; status=1; }; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
