@@ -39,6 +39,7 @@ FIGURES = {
     "stability": [f"pm_{loop}" for loop in LOOPS] + [f"ugf_{loop}_mhz" for loop in LOOPS],
     "gm_cm": ["gm_spread_pct", "k_spread_pct", "k_mid_error_pct"],
     "ztransfer": ["zx_ratio_error_pct", "zx_mag_error_pct", "zx_phase_deg", "zerr_ua"],
+    "offset_step": ["step_mv", "offset_low_mv", "offset_high_mv", "transition_v"],
 }
 NETLIST = re.compile(r"(?i)^\s*\.include\s+netlist/")
 VALUE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
@@ -157,6 +158,7 @@ R1_WORSE = {"z_gain": 1.004, "z_leak": -0.05e-6, "z_pole": 10e6, "z_error": -0.2
 def cases():
     linear, bent, lowpass = "linear_channel.spice", "bent_channel.spice", "lowpass_channel.spice"
     cell = "conveyor_cell.spice"
+    follower = "follower_cell.spice"
     thd, hd2, hd3, _ = bend(10e3, 0.004, 0.01)
     swing_thd, _, _, swing_bent = bend(50e3, 0.004, 0.01)
     _, _, _, swing = bend(50e3, 0, 0)
@@ -255,6 +257,14 @@ def cases():
         known("ztransfer", "r1_worse", cell, R1_WORSE, models=True, **ztransfer(**R1_WORSE)),
         fails("ztransfer", "inverted", cell, {"z_gain": -1}, models=True),
         fails("ztransfer", "no_cell", "absent_cell.spice", {}, models=True),
+
+        known("offset_step", "rising", follower, {"vos_low": "0.1m", "vos_high": "0.6m", "vos_at": 1.2}, models=True,
+              step_mv=(0.5, 2e-3), offset_low_mv=(0.1, 2e-3), offset_high_mv=(0.6, 2e-3), transition_v=(1.2, 0.011)),
+        known("offset_step", "falling", follower, {"vos_low": "0.6m", "vos_high": "-0.4m", "vos_at": 0.5}, models=True,
+              step_mv=(-1, 2e-3), offset_low_mv=(0.6, 2e-3), offset_high_mv=(-0.4, 2e-3), transition_v=(0.5, 0.011)),
+        fails("offset_step", "dead", follower, {"gain": 0}, models=True),
+        fails("offset_step", "low_gain", follower, {"gain": 1}, models=True),
+        fails("offset_step", "no_cell", "absent_cell.spice", {}, models=True),
     ]
 
 
