@@ -32,12 +32,12 @@ xpsw switch switch VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=2 ad=0.7 as=0.7 p
 * p tails, low vdsat so that pair two keeps its tail at 1.62 v and -40 c
 xnbw bias_wide vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
 xpbw bias_wide bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; wide diode, low vdsat
-xptail1 tail_p1_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.6 ps=240.6  ; 6.3 ua tail at tt, pair one, long for output resistance
+xptail1 tail_p1_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.6 ps=240.6  ; 6.6 ua tail at tt, pair one, long for output resistance
 xptail1c tail_p1 casc_ptail tail_p1_s VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  ; holds the tail while pair one follows the common mode
-xptail2 tail_p2_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.6 ps=240.6  ; 6.3 ua tail at tt, pair two
+xptail2 tail_p2_s bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.6 ps=240.6  ; 6.6 ua tail at tt, pair two
 xptail2c tail_p2 casc_ptail tail_p2_s VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  ; tail cascode, wide for headroom at 1.62 v
 xnpt casc_ptail vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xppt casc_ptail casc_ptail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; about 0.15 v across the tails
+xppt casc_ptail casc_ptail VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  ; splits the headroom evenly, 60 mv margin on tail and cascode at ss_cold
 
 * steering and its cascoded mirror
 xpsteer steer switch tail_p1 tail_p1 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6  ; matches one input pfet
