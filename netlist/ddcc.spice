@@ -11,18 +11,12 @@ xpcp casc_p casc_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.4
 xpcn casc_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
 xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 0.16 v across the bottom mirror, saturated at ff_hot
 
-* output cascode gate biases, shared by x and z
-xnop out_casc_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpop out_casc_p out_casc_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2.5 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; about 0.3 v across the output pfets, for headroom at 40 ua
-xpon out_casc_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xnon out_casc_n out_casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.18 v across the output nfets
-
 * class-ab references
 xnabp ab_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  ; output pfet over eleven
+xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=19.5 l=1.2 ad=5.655 as=5.655 pd=39.58 ps=39.58  ; about 7 ua in the output pfets, same l
 xpabd ab_p ab_p ab_pr VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copy of the class-ab pfet
 xpabn ab_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38  ; output nfet over eleven
+xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; about 7 ua in the output nfets, same l
 xnabd ab_n ab_n ab_nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; copy of the class-ab nfet
 
 * steering threshold, one overdrive below a wide pfet gate-source drop from vdd
@@ -88,16 +82,49 @@ xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 * x output
 * keep the output cascodes at l = 2 or shorter. at l = 3 their source pole gave the
 * followers with R1 or R2 on x a second unity crossing near 30 mhz.
-xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; 17 ua at rest, l = 1 for output resistance
-xpoxc X out_casc_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=55.68 as=55.68 pd=384.6 ps=384.6  ; long for z output resistance, wide for about 0.1 v vdsat
-xnoxc X out_casc_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6  ; as the pfet cascode, for z output resistance and low vdsat
-xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 17 ua at rest, l = 1 for output resistance
+xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1.2 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; 7 ua at rest, long for z matching
+xpoxc X xgate_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; regulated, wide for a low vsg at 47 ua
+xnoxc X xgate_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; regulated, as the pfet cascode
+xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 7 ua at rest, long for z matching
 
-* z output, a copy of x
-xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; exact copy of xpox
-xpozc Z out_casc_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=55.68 as=55.68 pd=384.6 ps=384.6  ; exact copy of xpoxc, same gate bias
-xnozc Z out_casc_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6  ; exact copy of xnoxc, same gate bias
-xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; exact copy of xnox
+* z output, a copy of x at the same vds
+* the z cascodes are regulated so that each z bottom device sits at the vds of its x copy.
+* near a rail they leave saturation and act as pass devices, with the gate pulled to the far rail.
+xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1.2 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; exact copy of xpox
+xpozc Z zgate_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; wide for a low drop as a pass device
+xnozc Z zgate_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; wide for a low drop as a pass device
+xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; exact copy of xnox
+
+* z regulation, p side
+* common-gate pair: the diode follows z_src_p and the amplifier compares it with x_src_p.
+* both draw the same sink current, so z and x lose the same current.
+xprd reg_p reg_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; sense diode
+xpra zgate_p reg_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; matches xprd
+xnrd reg_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; about 0.7 ua, long for matching
+xnra zgate_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches xnrd
+
+* z regulation, n side
+xnrsd reg_n reg_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; sense diode
+xnrsa zgate_n reg_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches xnrsd
+xprsd reg_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; about 0.7 ua, long for matching
+xprsa zgate_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; matches xprsd
+
+* x regulation, p side
+* holds xpox at one vsd at every current, low enough that z can follow it within 0.21 v
+* of the rail. the vsd is the gate-source difference of xpxa and xpxd at unequal current
+* densities, so it rises with temperature as the output devices' vdsat does.
+xpxd regx_p regx_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; sparse sense diode
+xpxa xgate_p regx_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; dense, sets vsd near 0.17 v at tt
+xnxs regx_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches xnrd
+xnxb xgate_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; about 2.5 ua
+xnzd z_src_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; takes from z what xpxd takes from x
+
+* x regulation, n side
+xnxd regx_n regx_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; sparse sense diode
+xnxa xgate_n regx_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; dense, sets vds near 0.17 v at tt
+xpxs regx_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; matches xprsd
+xpxb xgate_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 2.5 ua
+xpzd z_src_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; gives z what xpxs gives x
 
 * compensation
 * miller caps from x straight to the output gates. the cascode nodes are not low enough in
@@ -115,6 +142,10 @@ cwx X VSS 10f
 cwz Z VSS 10f
 cwgp gate_p VSS 10f
 cwgn gate_n VSS 10f
+cwzgp zgate_p VSS 5f
+cwzgn zgate_n VSS 5f
+cwxgp xgate_p VSS 5f
+cwxgn xgate_n VSS 5f
 cwxf XF VSS 5f
 cwfa fold_a VSS 10f
 cwfb fold_b VSS 40f
