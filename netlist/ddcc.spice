@@ -13,10 +13,10 @@ xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0
 
 * class-ab references
 xnabp ab_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=19.5 l=1.2 ad=5.655 as=5.655 pd=39.58 ps=39.58  ; about 7 ua in the output pfets, same l
-xpabd ab_p ab_p ab_pr VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copy of the class-ab pfet
+xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.75 l=1.56 ad=3.1175 as=3.1175 pd=22.08 ps=22.08  ; about 15 ua in the output pfets at tt, same l
+xpabd ab_p ab_p ab_pr VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; copy of the class-ab pfet
 xpabn ab_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; about 7 ua in the output nfets, same l
+xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.07 l=2 ad=2.0503 as=2.0503 pd=14.72 ps=14.72  ; about 15 ua in the output nfets at tt, same l
 xnabd ab_n ab_n ab_nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; copy of the class-ab nfet
 
 * steering threshold, one overdrive below a wide pfet gate-source drop from vdd
@@ -74,26 +74,26 @@ xnmire fold_e mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.9
 xnmirf fold_f mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; matches xnmire
 
 * floating source and class-ab control
-xpfs mirror ab_p float_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; copy of the class-ab pair
+xpfs mirror ab_p float_top VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; copy of the class-ab pair
 xnfs float_top ab_n mirror VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copy of the class-ab pair
-xpab gate_n ab_p gate_p VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 2 ua at rest
+xpab gate_n ab_p gate_p VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 2 ua at rest
 xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2 ua at rest
 
 * x output
 * keep the output cascodes at l = 2 or shorter. at l = 3 their source pole gave the
 * followers with R1 or R2 on x a second unity crossing near 30 mhz.
-xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1.2 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; 7 ua at rest, long for z matching
+xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1.56 ad=29 as=29 pd=200.58 ps=200.58  ; 15 ua at rest, long for z matching
 xpoxc X xgate_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; regulated, wide for a low vsg at 47 ua
 xnoxc X xgate_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; regulated, as the pfet cascode
-xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; 7 ua at rest, long for z matching
+xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; 15 ua at rest, long for z matching
 
 * z output, a copy of x at the same vds
 * the z cascodes are regulated so that each z bottom device sits at the vds of its x copy.
 * near a rail they leave saturation and act as pass devices, with the gate pulled to the far rail.
-xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1.2 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; exact copy of xpox
-xpozc Z zgate_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; wide for a low drop as a pass device
-xnozc Z zgate_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; wide for a low drop as a pass device
-xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; exact copy of xnox
+xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1.56 ad=29 as=29 pd=200.58 ps=200.58  ; exact copy of xpox
+xpozc Z zgate_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58  ; wide for a low drop as a pass device
+xnozc Z zgate_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; wide for a low drop as a pass device
+xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; exact copy of xnox
 
 * z regulation, p side
 * common-gate pair: the diode follows z_src_p and the amplifier compares it with x_src_p.
@@ -114,7 +114,7 @@ xprsa zgate_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=
 * of the rail. the vsd is the gate-source difference of xpxa and xpxd at unequal current
 * densities, so it rises with temperature as the output devices' vdsat does.
 xpxd regx_p regx_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; sparse sense diode
-xpxa xgate_p regx_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; dense, sets vsd near 0.17 v at tt
+xpxa xgate_p regx_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; dense, sets vsd near 0.16 v at tt
 xnxs regx_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches xnrd
 xnxb xgate_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; about 2.5 ua
 xnzd z_src_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; takes from z what xpxd takes from x
