@@ -13,7 +13,7 @@ xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0
 
 * class-ab references
 xnabp ab_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.75 l=1.56 ad=3.1175 as=3.1175 pd=22.08 ps=22.08  ; about 15 ua in the output pfets at tt, same l
+xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.05 l=1.56 ad=4.3645 as=4.3645 pd=30.68 ps=30.68  ; about 15 ua in the output pfets at tt, same l
 xpabd ab_p ab_p ab_pr VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; copy of the class-ab pfet
 xpabn ab_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
 xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.07 l=2 ad=2.0503 as=2.0503 pd=14.72 ps=14.72  ; about 15 ua in the output nfets at tt, same l
@@ -82,7 +82,7 @@ xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 * x output
 * keep the output cascodes at l = 2 or shorter. at l = 3 their source pole gave the
 * followers with R1 or R2 on x a second unity crossing near 30 mhz.
-xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1.56 ad=29 as=29 pd=200.58 ps=200.58  ; 15 ua at rest, long for z matching
+xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=1.56 ad=40.6 as=40.6 pd=280.58 ps=280.58  ; 15 ua at rest, long for z matching
 xpoxc X xgate_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; regulated, wide for a low vsg at 47 ua
 xnoxc X xgate_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; regulated, as the pfet cascode
 xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; 15 ua at rest, long for z matching
@@ -90,7 +90,7 @@ xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.
 * z output, a copy of x at the same vds
 * the z cascodes are regulated so that each z bottom device sits at the vds of its x copy.
 * near a rail they leave saturation and act as pass devices, with the gate pulled to the far rail.
-xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1.56 ad=29 as=29 pd=200.58 ps=200.58  ; exact copy of xpox
+xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=1.56 ad=40.6 as=40.6 pd=280.58 ps=280.58  ; exact copy of xpox
 xpozc Z zgate_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58  ; wide for a low drop as a pass device
 xnozc Z zgate_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; wide for a low drop as a pass device
 xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; exact copy of xnox
