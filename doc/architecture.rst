@@ -64,8 +64,9 @@ has its body tied to its own common source (pfet halves in an n-well of
 their own, nfet halves in a p-well over deep n-well), so that the slope
 factor does not move with common mode.
 
-The X output devices are cascoded exactly like Z's, and one bias holds the
-bottom devices of X and Z at the same Vds. The compensation current must
+The X and Z bottom devices are held at the same Vds by regulated cascodes,
+because two stacked saturated devices do not fit in the 0.21 V left above
+Z at 1.62 V. The compensation current must
 not flow through the output devices that Z copies, and the capacitance on
 X must stay small, because Z copies every current that X delivers. All
 bias voltages are made inside the cell from its IB current, and nothing is
@@ -74,10 +75,20 @@ self-biased.
 In the cell as built the input pairs run in weak inversion (pfet
 150/0.75 um, nfet 50/1 um, about 6 uA of tail current per pair), the
 folded cascode carries about 4 uA per branch, and the X and Z output
-devices rest at about 17 uA. The loop is compensated by a 0.8 pF Miller
+devices rest at about 15 uA. The loop is compensated by a 0.8 pF Miller
 capacitor from X through about 20 kohm of res_high_po into each output
 gate. That current leaves through X, so Z copies it, which is the one
 requirement below that the cell does not keep by construction.
+
+Each X cascode gate is driven by a local amplifier that holds its bottom
+device at a fixed Vds (about 0.16 V at tt, rising with temperature). The
+amplifier compares the cascode source with the gate-source difference of
+two devices at unequal current densities. Each Z cascode gate is driven
+by a common-gate pair that holds the Z bottom device's drain at the
+voltage of its X copy. Near a rail the Z cascode leaves saturation and
+its amplifier pulls its gate towards the far rail, so it acts as a pass
+device. The regulators draw equal currents from the X and Z source
+nodes, so these currents do not reach the Z/X ratio.
 
 ========================  ============================================  =====================================
 figure                    cell requirement                              reason
