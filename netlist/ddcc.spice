@@ -9,7 +9,7 @@ xnbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58
 xncp casc_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
 xpcp casc_p casc_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; about 0.2 v across the top sources
 xpcn casc_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 0.16 v across the bottom mirror, saturated at ff_hot
+xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 0.18 v across the bottom mirror and its resistors at ff_hot
 
 * output cascode gate biases, shared by x and z
 xnop out_casc_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
@@ -76,8 +76,14 @@ xpca float_top casc_p fold_a VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 a
 xpcb gate_p casc_p fold_b VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; matches xpca
 xnce mirror casc_n fold_e VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; long for loop gain
 xncf gate_n casc_n fold_f VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; matches xnce
-xnmire fold_e mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; about 11 ua, small for a fast mirror pole
-xnmirf fold_f mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; matches xnmire
+xnmire fold_e mirror mir_e_s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; about 11 ua, small for a fast mirror pole
+xnmirf fold_f mirror mir_f_s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; matches xnmire
+
+* bottom mirror degeneration
+* the 44 mv drop is all the headroom that fold_e has left. fold_e must stay near 0.18 v at
+* ff_hot, so that pair one keeps 0.09 v across it at 0.1 v common mode.
+xrmire mir_e_s VSS VSS sky130_fd_pr__res_high_po w=2 l=24.6  ; about 4 kohm, gm r near 1.2
+xrmirf mir_f_s VSS VSS sky130_fd_pr__res_high_po w=2 l=24.6  ; matches xrmire
 
 * floating source and class-ab control
 xpfs mirror ab_p float_top VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; copy of the class-ab pair
@@ -119,6 +125,8 @@ cwxf XF VSS 5f
 cwfa fold_a VSS 10f
 cwfb fold_b VSS 40f
 cwfe fold_e VSS 10f
+cwme mir_e_s VSS 5f
+cwmf mir_f_s VSS 5f
 cwcp comp_p VSS 5f
 cwcn comp_n VSS 5f
 cwff fold_f VSS 40f
