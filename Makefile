@@ -1,9 +1,23 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all channel sim test bench-tests signoff pending case-summing crossings clean
+.PHONY: all layout plot channel sim test bench-tests signoff pending case-summing crossings clean
 
 all: test
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# conveyor layout and its netlist for simulation, from layout/ddcc.tcl and the schematic
+layout:
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
+	@rm -rf build/layout && mkdir -p build
+	$(MAGIC) layout/ddcc.tcl > build/magic-layout.log 2>&1 || { tail -20 build/magic-layout.log; exit 1; }
+	@grep -q "Error" build/magic-layout.log && { grep -m5 "Error" build/magic-layout.log; exit 1; } || true
+	@test -s build/layout/ddcc.gds && test -s build/layout/ddcc.spice || { tail -20 build/magic-layout.log; echo "the layout script wrote no layout"; exit 1; }
+
+# the small picture of the layout in the docs
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/ddcc.gds doc/ddcc_layout.png
 
 # main job: the whole channel from power-up at one corner
 channel:
@@ -13,7 +27,7 @@ channel:
 sim:
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
-test: bench-tests signoff pending
+test: layout bench-tests signoff pending
 
 bench-tests:
 	python3 tests/run_bench_tests.py
@@ -40,6 +54,8 @@ crossings:
 	    grep -E '^(row|[a-z_]+ [a-z_]+:)' build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no figures"; status=1; }; \
 	  done; \
 	done; \
+	signoff sim bench/crossings.toml thd --corner ss_hot_low_supply --samples 0 > build/crossings/thd.ss_hot_low_supply.log 2>&1 || status=1; \
+	grep -E '^(row|thd )' build/crossings/thd.ss_hot_low_supply.log || { echo "thd ss_hot_low_supply: no figures"; status=1; }; \
 	for corner in sf_cold sf_hot fs_cold fs_hot; do \
 	  signoff sim bench/crossings.toml gm_cm --corner $$corner > build/crossings/gm_cm.$$corner.log 2>&1 || status=1; \
 	  grep -E '^(row|gm_cm )' build/crossings/gm_cm.$$corner.log || { echo "gm_cm $$corner: no figures"; status=1; }; \

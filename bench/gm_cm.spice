@@ -1,5 +1,6 @@
 * conveyor cell input gm and gain ratio against input common mode
 .include bench/fixture.spice
+.include netlist/bias.spice
 
 vdd VDD 0 {vdd}
 xvref VREF 0 vref_source

@@ -87,8 +87,9 @@ Z output resistance and gain
    at Z, so the lp follower's Z lost 0.6 % of the filter's DC gain across
    R2, the Z/X ratio was 1.3 % off and the function row read 9.79 at tt.
    L = 1 um output devices under 2 um cascodes raised it to about 12 Mohm,
-   and the function row to 9.93 at tt. The 50 Mohm of the cell's
-   requirement table needs regulated cascodes and is open.
+   and the function row to 9.93 at tt. The regulated cascodes of the
+   present cell give 135 to 215 Mohm from 0.32 V to 1.13 V at 1.62 V, but
+   only 2 Mohm at 1.41 V at ff_hot, where the Z cascode is a pass device.
 
 Cascodes of L = 3 um or 4 um
    Their source pole gave the followers with R1 or R2 on X a second unity
@@ -103,8 +104,100 @@ Bottom mirror near triode at ff_hot
 Z swing at 1.62 V
    In the thd bench at 1.62 V and tt the instrumentation stage's Z (vf)
    reached only 1.36 V against the 1.41 V needed, and vf alone carried
-   -30.8 dB of THD while its X was clean (-79 dB). The output pfet and its
-   cascode need more than the 0.2 V left below VDD at 30 uA. This is open.
+   -30.8 dB of THD while its X was clean (-79 dB). The Z pfet cascode sat
+   at 0.047 V against a Vdsat of 0.197 V at the peak. Two stacked
+   saturated devices need more than the 0.21 V left below VDD at 30 uA, so
+   the Z cascodes are now regulated: a common-gate pair holds each Z
+   bottom drain at the voltage of its X copy, and near a rail the cascode
+   turns into a pass device. vf then reaches 1.41 V and its own THD at
+   ff_hot fell from -30.8 dB to about -54 dB.
+
+Z could not follow X at low current
+   With a fixed X cascode gate the X bottom Vsd moved by 90 mV with current
+   and rested at 0.26 V, while lp's Z peaks at low current. The X cascode
+   is regulated to a fixed Vsd, set by the gate-source difference of two
+   devices at unequal current densities, which rises with temperature as
+   the output devices' Vdsat does.
+
+Positive feedback in the first X regulator
+   The regulator's amplifier had its source on the regulated node. The
+   sense diode now sits on the X bottom drain and the amplifier is
+   referred to VDD.
+
+Gain 9.78 and k_mid 1.5 % at ff_hot
+   Output pfets at 7 to 10 uA and W/L 107 put gate_p 0.29 V below VDD, so
+   the folded cascode's xpcb went into triode and the loop gain fell. The
+   output devices now rest at 15 uA on a larger area (pfet 140/1.56, nfet
+   64/2), and the Z error current stays at 0.29 uA sigma.
+
+Regulation opens in pass mode
+   A pass device in deep triode has almost no gate-to-source gain, so the
+   Z regulation loop opens at the positive peak (loop gain -48 dB at
+   ff_hot and 1.62 V). The Z bottom drain then ends 1 to 2 mV from its X
+   copy's, near triode, and the 0.25 to 0.4 % current error on that peak
+   sets the THD row (-50.9 dB at ff_hot). Wider pass devices gained 1 dB,
+   a higher or lower X Vsd was worse both ways, and a lower-Vdsat output
+   pfet needs about 40 mV more on xpcb at ff_hot. This is open.
+
+Smaller Miller capacitors
+   With 0.5 pF the buffer's margin fell to 22 to 29 deg, and without them
+   the bp, lp and buffer loops were unstable. Any capacitor between X and
+   a node outside the X network adds its current to X and not to Z, so
+   the Z/X transfer rows and the follower bandwidth rows stay open with
+   0.8 pF.
+
+P tails at 22 mV of margin at ss_cold
+   The tail cascode bias put 0.18 V on the cascodes and 0.10 V on the
+   tails. A narrower, longer bias diode (xppt, 1.6/2 um) splits it evenly,
+   and the instrumentation X at ss_cold went from -58.3 dB to -63.6 dB of
+   THD (-73.5 dB to -67.5 dB at tt).
+
+Load mismatch becomes second-harmonic distortion
+   An offset current at a folding node is reflected to the input through
+   the weak-inversion pair's 1/gm, which grows as cosh squared of the
+   signal. 100 nA injected into fold_e gave -46.8 dB of HD2 at the
+   instrumentation X, and the bottom mirror alone gives about 150 nA sigma.
+
+Degenerated input pairs lost constant gm
+   17 kohm of res_high_po in series with every input source linearised
+   the pairs, but in the N/P transition two degenerated halves give more
+   gm than one, and gm_spread rose to 39 %. A multi-tanh doublet with
+   replica steering reached -55.7 dB on the worst mismatch sample but
+   raised offset to 4.9 mV and failed CMRR. Neither was kept.
+
+Degenerated bottom mirror out of saturation at ff_hot
+   About 4 kohm in each source of the bottom mirror left it 0.118 V at
+   ff_hot, and the P pairs' signal current was lost into it (P gm -7.6 %,
+   gm_spread 17.8 %). A longer cascode bias diode (xncn, l = 2.4 um)
+   holds fold_e at 0.18 V there. At l = 3 um pair one kept only 0.07 V at
+   0.1 V common mode and k_spread rose to 4.2 %. With the mirror
+   degenerated the channel offset on 100 samples fell from 3.80 mV to
+   3.53 mV, the cell offset on 300 samples from 2.96 mV to 2.25 mV, and
+   the noise at tt from 80.6 to 65.9 nV/rtHz.
+
+Degenerated top sources
+   10 kohm under each top source of the folded cascode took the 100-sample
+   offset to 3.17 mV, but raised the X output resistance at ff_hot from
+   6.8 to 8.4 ohm and the mismatch HD2 by 3.4 dB. It was not kept.
+
+Offset compared on 30 samples
+   A 30-sample sigma varies by about 13 %, and every added device changes
+   each sample's draw, so two cells were compared on 100-sample offset and
+   300-sample cell offset runs of scratch copies of the offset and cell
+   benches instead.
+
+Steering lost at skewed process
+   In the crossing runs the cell's total gm moved by 50.8 % over common
+   mode with fast pfets and slow nfets at 85 C and 1.62 V (15.9 % at
+   -40 C), because the steering threshold follows a pfet gate-source drop
+   and not the N pairs' headroom. This is open, and the figures are on the crossing runs page.
+
+Transition pinned at VREF at ss_cold
+   At ss_cold and 1.62 V the P pair runs out of tail headroom at about
+   0.91 V and the N pair needs about 0.69 V, so the N/P transition cannot
+   move more than about 0.1 V from VREF without giving up the tail
+   cascodes. The mismatch CMRR there reads 29 dB on the worst of 30
+   samples (the cmrr row is judged at tt). This is open.
 
 Channel
 -------
@@ -162,6 +255,22 @@ Loop gain at the feedback pin
    ``alter @vp_$loop[acmag]`` is read as list indexing and does nothing.
    ``alter vp_$loop acmag = 1`` works.
 
+Stability break at XF with a 100 ohm VREF
+   The break left the reference's return path closed, and the
+   instrumentation loop read 15.6 dB at -180 deg at DC. The conveyor loops
+   are now measured with VREF held at AC ground, every unity crossing is
+   judged, the sign at DC is asserted, and the 100 ohm source is judged on
+   its own against the channel's admittance at VREF (pm_vref).
+
+Start-up read 0 us with IBIAS off
+   A balanced bridge makes VREF the right final value of a dead channel.
+   A 40 mV bridge unbalance is applied, so OUT must settle at ten times it.
+
+Q read at the -90 deg point
+   bp's feed-forward zero moved the -90 deg point, so Q read 0.675 at
+   ss_cold against 0.696 from the poles. Q and f0 now come from a pole fit
+   with one zero in the numerator.
+
 Bias block
 ----------
 
@@ -171,6 +280,46 @@ Reference above the supply at ss_cold
    near weak inversion (8/2 and 8/1) brought IBIAS to 1.26 V and the 1 %
    compliance to 0.52 V.
 
+Layout
+------
+
+Generator cells drawn into each other
+   The kit's device generator names a cell by a short hash of its
+   parameter values. Two different devices of the cell hashed alike, the
+   second was drawn into the first one's cell, and DRC found thousands of
+   overlaps. layout/ddcc.tcl predicts the name before each device and
+   nudges the finger width by one 5 nm grid step until the name is free.
+
+Finger-level extraction too slow for the channel benches
+   Magic extracts every finger as a device, so the first layout gave 555
+   devices against 76 in the schematic, and the gm_cm bench ran 16 times
+   longer (thd about 13 times). The simulated netlist is Magic's
+   extraction of the same layout with parallel fingers merged, which
+   keeps every capacitance; sign-off checks it against the schematic.
+
+Merged fingers kept one finger's mismatch
+   Magic writes merged fingers as one finger with a multiplier, and the
+   kit's mismatch model gives every copy the draw of that one finger, so
+   the channel offset read 8.5 mV sigma on the first extracted run against
+   3.8 mV on the schematic. The layout script writes each merged device as
+   one device of the whole width, as the schematic has it.
+
+Channel routing loads the inner nets
+   The first extraction put 100 to 240 fF on the cell's inner nets (X
+   209 fF, gate_p 182 fF), mostly on the long side lines and channel
+   tracks, against 10 to 40 fF estimated. With it in every instance the
+   sum and bp loops had 5 to 8 deg of margin at ss_cold, from a second
+   rise of the loop gain near 18 MHz, and the buffer 38 deg at tt. The
+   channel stays on the schematic until the routes of these nets are
+   shortened. This is open.
+
+Deep n-wells and MIM plates too close
+   The two isolated p-wells of the N input halves need 6.3 um between
+   their deep n-wells and 4.5 um to any other n-well, and a MIM bottom
+   plate needs 1.34 um to other metal3. The row builder adds that space
+   before a second isolated group and brings each capacitor's top plate
+   out in metal4 1.8 um to the left of its bottom plate.
+
 Sign-off configuration
 ----------------------
 
@@ -178,7 +327,10 @@ Fault patch out of date
    Comments added beside the output devices changed the context lines of
    the planted fault's patch, so it no longer applied and the faults check
    failed with an error. The patch was made again from the commented
-   netlist. Any edit near xpozc must remake it.
+   netlist. Any edit near xpozc must remake it. The regulated output stage
+   removed the shared output cascode bias, so the patch could no longer
+   apply at all. The fault is now z_regulator_swap, which swaps the source
+   nodes of the Z regulator's sense diode and amplifier.
 
 Stretch rows on the pending list
    The sign-off tool refuses a pending row under which nothing fails, and a

@@ -76,8 +76,8 @@ xnmirf fold_f mirror mir_f_s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as
 * bottom mirror degeneration
 * the 44 mv drop is all the headroom that fold_e has left. fold_e must stay near 0.18 v at
 * ff_hot, so that pair one keeps 0.09 v across it at 0.1 v common mode.
-xrmire mir_e_s VSS VSS sky130_fd_pr__res_high_po w=2 l=24.6  ; about 4 kohm, gm r near 1.2
-xrmirf mir_f_s VSS VSS sky130_fd_pr__res_high_po w=2 l=24.6  ; matches xrmire
+xrmire mir_e_s VSS VSS sky130_fd_pr__res_high_po w=1.41 l=17.34  ; about 4 kohm, gm r near 1.2, on a width the kit draws
+xrmirf mir_f_s VSS VSS sky130_fd_pr__res_high_po w=1.41 l=17.34  ; matches xrmire
 
 * floating source and class-ab control
 xpfs mirror ab_p float_top VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; copy of the class-ab pair
@@ -142,8 +142,10 @@ xccp X comp_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; 0.8 pf, 55 deg at ff_hot w
 xrzp comp_p gate_p VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; about 20 kohm, zero near the 2 pf load pole
 xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; as xccp
 xrzn comp_n gate_n VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; as xrzp
-
 * wire loads
+* the well and plate figures are from the first extraction of the drawn cell (layout/ddcc.tcl):
+* each pfet half pair's n-well to the substrate, each nfet half pair's p-well to its deep
+* n-well, and each miller capacitor's bottom plate with its zero resistor
 cwx X VSS 10f
 cwz Z VSS 10f
 cwgp gate_p VSS 10f
@@ -158,11 +160,13 @@ cwfb fold_b VSS 40f
 cwfe fold_e VSS 10f
 cwme mir_e_s VSS 5f
 cwmf mir_f_s VSS 5f
-cwcp comp_p VSS 5f
-cwcn comp_n VSS 5f
+cwcp comp_p VSS 11f
+cwcn comp_n VSS 11f
 cwff fold_f VSS 40f
-cwtp1 tail_p1 VSS 15f
-cwtp2 tail_p2 VSS 15f
+cwtp1 tail_p1 VSS 100f
+cwtp2 tail_p2 VSS 90f
+cwtn1 tail_n1 VDD 70f
+cwtn2 tail_n2 VDD 65f
 cwsteer steer VSS 10f
 cwwide bias_wide VSS 15f
 cwib IB VSS 20f
