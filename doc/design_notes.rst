@@ -173,7 +173,10 @@ Degenerated bottom mirror out of saturation at ff_hot
    0.1 V common mode and k_spread rose to 4.2 %. With the mirror
    degenerated the channel offset on 100 samples fell from 3.80 mV to
    3.53 mV, the cell offset on 300 samples from 2.96 mV to 2.25 mV, and
-   the noise at tt from 80.6 to 65.9 nV/rtHz.
+   the noise at tt from 80.6 to 65.9 nV/rtHz. Those runs used resistors
+   2 um wide. The cell carries the same 4 kohm body on 1.41 um, a width
+   that the kit's generator draws, and the sign-off run of the README was
+   made on that cell.
 
 Degenerated top sources
    10 kohm under each top source of the folded cascode took the 100-sample
