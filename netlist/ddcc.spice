@@ -142,32 +142,4 @@ xccp X comp_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; 0.8 pf, 55 deg at ff_hot w
 xrzp comp_p gate_p VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; about 20 kohm, zero near the 2 pf load pole
 xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; as xccp
 xrzn comp_n gate_n VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; as xrzp
-* wire loads
-* the well and plate figures are from the first extraction of the drawn cell (layout/ddcc.tcl):
-* each pfet half pair's n-well to the substrate, each nfet half pair's p-well to its deep
-* n-well, and each miller capacitor's bottom plate with its zero resistor
-cwx X VSS 10f
-cwz Z VSS 10f
-cwgp gate_p VSS 10f
-cwgn gate_n VSS 10f
-cwzgp zgate_p VSS 5f
-cwzgn zgate_n VSS 5f
-cwxgp xgate_p VSS 5f
-cwxgn xgate_n VSS 5f
-cwxf XF VSS 5f
-cwfa fold_a VSS 10f
-cwfb fold_b VSS 40f
-cwfe fold_e VSS 10f
-cwme mir_e_s VSS 5f
-cwmf mir_f_s VSS 5f
-cwcp comp_p VSS 11f
-cwcn comp_n VSS 11f
-cwff fold_f VSS 40f
-cwtp1 tail_p1 VSS 100f
-cwtp2 tail_p2 VSS 90f
-cwtn1 tail_n1 VDD 70f
-cwtn2 tail_n2 VDD 65f
-cwsteer steer VSS 10f
-cwwide bias_wide VSS 15f
-cwib IB VSS 20f
 .ends ddcc
