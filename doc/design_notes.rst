@@ -202,6 +202,51 @@ Transition pinned at VREF at ss_cold
    cascodes. The mismatch CMRR there reads 29 dB on the worst of 30
    samples (the cmrr row is judged at tt). This is open.
 
+Miller capacitors driven by source followers
+   With an nfet follower driving the capacitor on gate_p and a pfet
+   follower the one on gate_n, X no longer supplied the capacitors'
+   current, and the Z/X magnitude read 0.08 % at tt (phase 0.83 deg at tt,
+   1.44 deg at ss_cold, schematic). At +/- 60 mV one follower ran out of
+   headroom and its capacitor became a grounded load on its gate: the
+   buffer's margin fell to -27 deg at tt and the bp loop to -41 deg. With
+   3 uA followers and 12 kohm it was worse. A split with 0.6 pF on the
+   followers and 0.2 pF straight from X through 80 kohm gave 2.6 deg of
+   Z/X phase and 1 deg of buffer margin at -60 mV. A mirrored replica of
+   the Miller current subtracted from Z was worked on paper only: its 3 uA
+   of DC would add its mismatch to the Z error current, which is at its
+   limit. None was kept.
+
+X output resistance at ff_hot
+   A third more rest current in the output devices took the X output
+   resistance at ff_hot from 7.38 to 5.05 ohm (schematic) and the Z error
+   current to 0.43 uA sigma. With the output devices also 1.3 times longer
+   and wider, the Z error current was 0.347 uA and the cell current
+   87.1 uA at tt, but the resistance stayed at 5.12 ohm. Neither was kept.
+
+Cell offset from the input pfets
+   On the extracted cell the cell offset reads 2.45 mV sigma of 30 samples
+   at tt. A small-signal sum of each device's share, with the kit's
+   mismatch constants, gives 2.56 mV: 1.02 mV from each input pfet, 0.87
+   mV from each half of the bottom mirror, 0.57 mV from each top source.
+   Every contributor at four times the area and the same W/L reached an
+   estimated 1.30 mV, but pfets of L = 1.5 um need 25 mV more gate drive
+   and k_spread rose to 2.34 % at ss_cold. Input pfets of 450/1.5 keep
+   their gate drive and met the row (1.19 mV, extracted), but their gate
+   area on Y2, which is X in every follower, left the bp loop 0.6 deg and
+   the buffer 10 deg at ss_cold. Neither was kept. The offset step across
+   the N/P transition is set by the N and P input devices alone to about
+   7.7 mV three sigma, and 0.3 mV would need about 670 times their area,
+   so it needs a trim of one pair against the other.
+
+Input pfets in triode at fs_hot
+   At fs, 85 C and 1.62 V the steering node does not move at 0.1 V common
+   mode. Pair one's pfets are in triode there (fold_e 0.207 V, tail_p1
+   0.241 V), because the fs pfet threshold moves by 155 mV. Lower folding
+   nodes (xncn at l = 1.8, 1.4 and 1.0 um) brought the gm spread at fs_hot
+   to 42.7, 29.6 and 17.3 %, but took the bottom mirror out of saturation
+   at ff_hot (gm spread 17.0 to 44.3 %). No fixed folding-node level
+   serves both, so the cascode bias must follow the pfets. This is open.
+
 Channel
 -------
 
@@ -310,11 +355,34 @@ Merged fingers kept one finger's mismatch
 Channel routing loads the inner nets
    The first extraction put 100 to 240 fF on the cell's inner nets (X
    209 fF, gate_p 182 fF), mostly on the long side lines and channel
-   tracks, against 10 to 40 fF estimated. With it in every instance the
-   sum and bp loops had 5 to 8 deg of margin at ss_cold, from a second
-   rise of the loop gain near 18 MHz, and the buffer 38 deg at tt. The
-   channel stays on the schematic until the routes of these nets are
-   shortened. This is open.
+   tracks, against 10 to 40 fF estimated. With it in every instance of a
+   cell that predates the mirror degeneration, the sum and bp loops had 5
+   to 8 deg of margin at ss_cold. On the degenerated cell the extraction
+   gives 66.8 deg (sum) and 72.2 deg (bp) at ss_cold, and the channel now
+   simulates it. The buffer's margin at ff_hot with OUT 0.6 V above VREF
+   fell from 45.3 deg on the schematic with estimates to 42.6 deg
+   extracted. Shortened stability decks at that point, each with one
+   group of extracted capacitors removed, gave 46.9 deg without the fold
+   nodes' capacitance, 44.6 deg without gate_p and gate_n's, and 48.2 deg
+   without any, so the fold nodes' routing costs most.
+
+Neighbouring signal tracks
+   Tracks were ordered by name, so fold_a ran beside fold_b (28 fF),
+   gate_p beside gate_n (43 fF) and X beside XF (16 fF) in every channel
+   and on the side lines. Signal tracks now alternate with supply and bias
+   tracks. The coupling between the pairs halved, X lost 35 fF as its
+   side line moved, the other nets' totals stayed within 2 %, and the
+   buffer's margin did not move. A track pitch
+   of 0.8 um instead of 0.55 um took 10 to 20 fF off each inner net and
+   gave 0.8 deg; it was not kept, because it adds about 5 um to each of
+   the ten channels.
+
+Extracted channel run time
+   The extraction ran the stability bench 3.2 times slower than the
+   schematic. Dummies, which carry all four terminals on one net, and the
+   780 coupling capacitances under 1 fF account for most of it. Leaving
+   the dummies out and moving the small couplings to VSS from both nets
+   brought it to 1.2 times the schematic's time with the same margins.
 
 Deep n-wells and MIM plates too close
    The two isolated p-wells of the N input halves need 6.3 um between

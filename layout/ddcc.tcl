@@ -17,6 +17,7 @@ set rows {
     {0 {xrzp:4 xrzn:4 xrmire:2 xrmirf:2 xccp xccn}}
 }
 set ports {Y1 Y2 Y3 X XF Z IB VDD VSS}
+set quiet_nets {VDD VSS IB vbn bias_wide casc_p casc_n casc_tail casc_ptail ab_p ab_n ab_pr ab_nr switch steer steer_p}
 set device_gap 1.9
 set track_pitch 0.55
 set bus_pitch 0.7
@@ -370,11 +371,28 @@ proc draw_rows {rows} {
     return [list $channels $right $y]
 }
 
+# Neighbouring tracks couple by about 0.1 fF per um. The signal tracks of a channel alternate
+# with supply and bias tracks, so that no two signal nets run side by side while quiet nets last.
+proc track_order {nets} {
+    global quiet_nets
+    set signals [lmap net $nets {expr {$net in $quiet_nets ? [continue] : $net}}]
+    set quiet [lmap net $nets {expr {$net in $quiet_nets ? $net : [continue]}}]
+    set order {}
+    foreach signal $signals {
+        lappend order $signal
+        if {[llength $quiet]} {
+            lappend order [lindex $quiet 0]
+            set quiet [lrange $quiet 1 end]
+        }
+    }
+    return [concat $order $quiet]
+}
+
 # one metal2 track per net below the row, reached by the stubs through via2
 proc route_channel {channel channel_top buses} {
     global stubs tracks track_pitch
     set y [expr {$channel_top - 0.8}]
-    foreach net [lsort -unique [lmap stub [dict get $stubs $channel] {lindex $stub 0}]] {
+    foreach net [track_order [lsort -unique [lmap stub [dict get $stubs $channel] {lindex $stub 0}]]] {
         set xs {}
         foreach stub [dict get $stubs $channel] {
             lassign $stub stub_net x top
@@ -418,7 +436,7 @@ foreach entry $channels {
 }
 set buses [dict create]
 set x [expr {$right + 2.0}]
-foreach net [lsort [dict keys $channels_of]] {
+foreach net [track_order [lsort [dict keys $channels_of]]] {
     if {[dict size [dict get $channels_of $net]] > 1 || $net in $ports} {
         dict set buses $net $x
         set x [expr {$x + $bus_pitch}]

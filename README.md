@@ -15,55 +15,57 @@ The design is described in doc/architecture.rst, its review in doc/design_review
 
 ## Status
 
-The conveyor is drawn in Magic and its own configuration, signoff/ddcc.toml, ends `SIGNOFF PASS`: zero DRC errors, an LVS match, and no dead zone of the extracted cell's input gm at any corner. The channel, signoff/channel.toml, ends `SIGNOFF OPEN`. It still simulates the conveyor's schematic, because the first extraction of the drawn cell loads its inner nets with 100 to 240 fF of routing and cost the sum, bp and buffer loops their margin. Gain, flatness, offset, CMRR, filter Q, power, function, every phase margin and start-up are met at every corner. Open are THD at 1.62 V (at 10 kHz, at 50 kHz and over mismatch), the Z/X transfer and follower bandwidth rows that the Miller current sets, X output resistance at ff_hot, the cell offset and offset-step rows, the noise stretch row, the crossings at skewed process, and the model and datasheet, which are not built. Each stands in signoff/pending with its best figure and reason.
+The conveyor is drawn in Magic and its own configuration, signoff/ddcc.toml, ends `SIGNOFF PASS`: zero DRC errors, an LVS match, and no dead zone of the extracted cell's input gm at any corner. The channel, signoff/channel.toml, simulates that extraction in all five conveyor instances (the bias block is not drawn and keeps its schematic), and ends `SIGNOFF OPEN`. Gain, flatness, offset, CMRR, filter Q, power, function, start-up and the instrumentation, sum, bp and lp phase margins are met at every corner. Open are THD at 1.62 V (at 10 kHz, at 50 kHz and over mismatch), the buffer's phase margin at ff_hot (42.6 deg, where the extracted routing took 2.7 deg), the Z/X transfer and follower bandwidth rows that the Miller current sets, X output resistance at ff_hot, the cell offset and offset-step rows, the noise stretch row, the crossings at skewed process, and the model and datasheet, which are not built. Each stands in signoff/pending with its best figure and reason, and the attempts made on each are in doc/design_notes.rst.
 
 ## Results
 
-Every figure below is from `signoff run signoff/channel.toml` on the schematic of the conveyor (the drawn cell is not yet simulated in the channel), at the commit that carries this table. Mismatch rows are 30 fixed-seed samples at tt (10 for the distortion row).
+Every figure below is from one `signoff run signoff/channel.toml` with the extracted conveyor in every instance and the bias block's schematic, made on 24 December 2026 at commit ce9ef15. The later reordering of the routing tracks moved each inner net's capacitance by at most 35 fF, and a shortened stability deck at the buffer's worst point read 42.3 deg on it against 42.6 deg. Mismatch rows are 30 fixed-seed samples at tt (10 for the distortion row).
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| gain at 1 kHz (V/V) | 9.8 to 10.2 | 9.984 | 10.011 | 9.951 | met |
-| gain flatness over common mode (%) | at most 4 | 1.06 | 0.45 | 1.94 | met |
-| offset, sigma of 30 samples (mV) | at most 3 | 2.71 (worst of 0.1, 0.9, 1.7 V) | | | met |
-| CMRR at 1 kHz, worst of 30 samples (dB) | at least 60 | 71.0 | | | met |
-| THD at 1.2 Vpp, 10 kHz, 1.62 V (dB) | at most -60 | -56.5 | -64.1 | -50.9 | missed |
-| filter Q | 0.672 to 0.742 | 0.709 | 0.698 | 0.716 | met |
-| idle power (mW) | at most 1.0 | 0.715 (0.778 with a full-scale 10 kHz tone) | | | met |
-| input noise at 10 kHz (nV/rtHz), stretch | at most 40 | 63.1 | | | missed |
-| THD against amplitude, model, stretch | | | | | not built |
-| function, channel from power-up, 1 kHz (V/V) | 9.8 to 10.2 | 9.984 | 10.013 | 9.954 | met |
-| phase margin, instrumentation (deg) | at least 45 | 82.9 | 86.9 | 82.1 | met |
-| phase margin, sum follower (deg) | at least 45 | 66.1 | 66.6 | 65.8 | met |
-| phase margin, bp follower (deg) | at least 45 | 72.3 | 77.4 | 63.3 | met |
-| phase margin, lp follower (deg) | at least 45 | 66.1 | 66.6 | 65.7 | met |
-| phase margin, buffer (deg) | at least 45 | 53.5 | 58.1 | 45.3 | met |
-| start-up settling (us) | at most 100 | 6.3 | 10.4 | 1.7 | met |
-| model -3 dB frequency against transistors (%) | at most 3 | | | | not built |
+| row | limit | best | worst | status |
+|---|---|---|---|---|
+| gain at 1 kHz (V/V) | 9.8 to 10.2 | 10.011 | 9.950 (ff_hot) | met |
+| gain flatness over common mode (%) | at most 4 | 0.46 | 1.95 (ff_hot) | met |
+| offset, sigma of 30 samples at tt (mV) | at most 3 | 2.59 | 2.76 (common mode 1.7 V) | met |
+| CMRR at 1 kHz, worst of 30 samples at tt (dB) | at least 60 | | 66.6 | met |
+| THD at 1.2 Vpp, 10 kHz, 1.62 V (dB) | at most -60 | -63.3 | -50.3 (ff_hot) | missed |
+| filter Q | 0.672 to 0.742 | | 0.696 (ss_cold) to 0.714 | met |
+| idle power at tt (mW) | at most 1.0 | | 0.715 | met |
+| input noise at 10 kHz at tt (nV/rtHz), stretch | at most 40 | | 62.6 | missed |
+| THD against amplitude, model, stretch | | | | not built |
+| function, channel from power-up, 1 kHz (V/V) | 9.8 to 10.2 | 10.013 | 9.953 (ff_hot) | met |
+| phase margin, instrumentation (deg) | at least 45 | 85.8 | 81.4 (ff_hot) | met |
+| phase margin, sum follower (deg) | at least 45 | 66.8 | 63.8 (ff_hot) | met |
+| phase margin, bp follower (deg) | at least 45 | 72.2 | 58.9 (ff_hot) | met |
+| phase margin, lp follower (deg) | at least 45 | 66.8 | 65.8 (ff_hot) | met |
+| phase margin, buffer (deg) | at least 45 | 54.0 | 42.6 (ff_hot) | missed |
+| start-up settling (us) | at most 100 | 1.7 | 10.5 (ss_cold) | met |
+| model -3 dB frequency against transistors (%) | at most 3 | | | not built |
 
-The project's own rows:
+The run's summary gives each row's worst and best corner, not each corner. The project's own rows, in the same form:
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| cell total gm over common mode (%) | at most 15 | 10.3 | 11.1 | 12.7 | met |
-| same, extracted cell alone (signoff/ddcc.toml) | at most 15 | 10.6 | 11.2 | 12.6 | met |
-| cell k over common mode (%) | at most 2 | 1.06 | 0.46 | 1.95 | met |
-| cell k at mid-rail (%) | at most 0.5 | 0.13 | 0.10 | 0.41 | met |
-| Z/X ratio at 1 kHz (%) | at most 0.5 | 0.047 | 0.060 | 0.037 | met |
-| Z/X magnitude to 300 kHz (%) | at most 0.3 | 1.23 | 2.09 | 0.74 | missed |
-| Z/X phase to 300 kHz (deg) | at most 0.5 | 7.84 | 9.98 | 6.22 | missed |
-| Z error current, sigma of 30 samples (uA) | at most 0.35 | 0.350 | | | met |
-| X output resistance (ohm) | at most 5 | 2.75 | 2.00 | 7.38 | missed |
-| X drive (uA) | at least 50 | 450 | 405 | 495 | met |
-| cell supply current (uA) | at most 90 | 77.4 | | | met |
-| cell offset, sigma of 30 samples (mV) | at most 1.3 | 1.82 | | | missed |
-| follower offset step, three sigma of 30 samples (mV) | at most 0.3 | 6.38 | | | missed |
-| THD at 50 kHz, 120 mVpp input, 1.62 V (dB) | at most -60 | -49.2 | -54.7 | -43.8 | missed |
-| THD at 1.62 V, worst of 10 mismatch samples (dB) | at most -60 | -43.2 | | | missed |
-| unity-gain frequency, bp follower (MHz) | at least 10 | 4.88 | 4.87 | 4.90 | missed |
-| unity-gain frequency, sum follower (MHz) | at least 10 | 5.12 | 5.10 | 5.06 | missed |
-| unity-gain frequency, lp follower (MHz) | at least 10 | 5.86 | 6.04 | 5.81 | missed |
-| margin of a 100 ohm VREF source (deg) | at least 45 | 92.8 | 92.7 | 93.0 | met |
+| row | limit | best | worst | status |
+|---|---|---|---|---|
+| cell total gm over common mode (%) | at most 15 | 10.6 | 12.6 (ff_hot) | met |
+| cell k over common mode (%) | at most 2 | 0.46 | 1.95 (ff_hot) | met |
+| cell k at mid-rail (%) | at most 0.5 | 0.10 | 0.42 (ff_hot) | met |
+| Z/X ratio at 1 kHz (%) | at most 0.5 | 0.041 | 0.065 (ss_cold) | met |
+| Z/X magnitude to 300 kHz (%) | at most 0.3 | 0.91 | 2.47 (ss_cold) | missed |
+| Z/X phase to 300 kHz (deg) | at most 0.5 | 6.89 | 10.78 (ss_cold) | missed |
+| Z error current, sigma of 30 samples at tt (uA) | at most 0.35 | | 0.280 | met |
+| X output resistance (ohm) | at most 5 | 2.03 | 7.56 (ff_hot) | missed |
+| X drive (uA) | at least 50 | 495 | 405 (ss_cold) | met |
+| cell supply current at tt (uA) | at most 90 | | 77.4 | met |
+| cell offset, sigma of 30 samples at tt (mV) | at most 1.3 | | 2.45 | missed |
+| follower offset step, three sigma of 30 samples at tt (mV) | at most 0.3 | | 9.41 | missed |
+| THD at 50 kHz, 120 mVpp input, 1.62 V (dB) | at most -60 | -54.1 | -43.2 (ff_hot) | missed |
+| THD at 1.62 V, worst of 10 mismatch samples at tt (dB) | at most -60 | -52.6 | -37.0 | missed |
+| unity-gain frequency, bp follower (MHz) | at least 10 | 4.73 | 4.59 (ff_hot) | missed |
+| unity-gain frequency, sum follower (MHz) | at least 10 | 5.05 | 4.76 (ff_hot) | missed |
+| unity-gain frequency, lp follower (MHz) | at least 10 | 6.01 | 5.53 (ff_hot) | missed |
+| margin of a 100 ohm VREF source (deg) | at least 45 | 92.9 | 92.6 (ss_cold) | met |
+| cell total gm, extracted cell alone (signoff/ddcc.toml) | at most 15 | 10.6 | 12.6 | met |
+
+The conveyor schematic with estimated wire loads gave 45.3 deg of buffer margin at ff_hot, 1.82 mV of cell offset and -43.2 dB of THD over mismatch; on the extraction the mismatch draws fall on devices in another order, and a 30-sample sigma varies by about 13 %.
 
 ![conveyor layout](doc/ddcc_layout.png)
 
