@@ -8,8 +8,10 @@ bench/crossings.toml: ss at -40 C and 1.62 V with low R and C, ff at 85 C
 and 1.62 V with high R and C, ss at 85 C and 1.62 V with high R and C for
 the distortion bench, and sf and fs at 1.62 V at both ends of the
 temperature range for the cell's gm_cm bench. Every figure is from the
-schematic with its wire-load estimates, from the run of the cell as
-committed with this page, without mismatch. Failures are kept as they
+schematic with its wire-load estimates, run at commit ab880a7, before the
+channel simulated the extracted conveyor. On the extraction only the
+gm_cm bench was rerun at fs, where the total gm moved by 50.8 % at 85 C
+and 16.1 % at -40 C. No run used mismatch. Failures are kept as they
 were printed.
 
 ===========================  ================  ==================  ==================  ========================================
