@@ -95,7 +95,7 @@ make test
 
 `make test` (which .ci/run calls) draws the conveyor from layout/ddcc.tcl (`make layout`), runs the tests of the benches' measurements and then `signoff run` on every configuration in signoff/, and prints the open items. `make channel` runs the main job, the whole channel from power-up at the typical corner. `make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner. `make crossings` runs each block's shortest bench at the crossing corners, outside CI.
 
-One whole run of .ci/run in a fresh clone took 9 min 22 s of wall time (64 min of processor time) on this project's 8-core machine, most of it in the mismatch runs and the distortion transients. The figure is a benchmark, not a timed test.
+One whole run of .ci/run in a fresh clone with the extracted conveyor took 24 min 39 s of wall time on this project's 8-core machine, part of it shared with other simulations, most of it in the stability bench, the mismatch runs and the distortion transients. The figure is a benchmark, not a timed test.
 
 ## Layout of the repository
 
