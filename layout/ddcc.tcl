@@ -371,8 +371,8 @@ proc draw_rows {rows} {
     return [list $channels $right $y]
 }
 
-# Neighbouring tracks couple by about 0.1 fF per um. The signal tracks of a channel alternate
-# with supply and bias tracks, so that no two signal nets run side by side while quiet nets last.
+# The signal tracks of a channel alternate with supply and bias tracks, so that no two signal
+# nets run side by side while quiet nets last.
 proc track_order {nets} {
     global quiet_nets
     set signals [lmap net $nets {expr {$net in $quiet_nets ? [continue] : $net}}]
@@ -485,7 +485,7 @@ close $handle
 # in the schematic, so that its mismatch scales with its full area.
 # A dummy with all four terminals on one net carries no current and no charge, and is left out.
 # A coupling capacitance under 1 fF between two nets goes to VSS from each of them, which keeps
-# every net's total and took a third off the channel benches' run time with the same margins.
+# every net's total and took a third off a stability run with the same margins.
 set lines {}
 set grounded [dict create]
 foreach line [split [regsub -all {(?n)^(\.subckt|\.ends) ddcc_flat} $text {\1 ddcc}] "\n"] {
