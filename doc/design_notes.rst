@@ -378,8 +378,8 @@ Neighbouring signal tracks
    the ten channels.
 
 Extracted channel run time
-   The extraction ran the stability bench 3.2 times slower than the
-   schematic. Dummies, which carry all four terminals on one net, and the
+   A shortened stability deck at ss_cold (the sum loop at two DC points)
+   ran 3.2 times slower on the extraction than on the schematic. Dummies, which carry all four terminals on one net, and the
    780 coupling capacitances under 1 fF account for most of it. Leaving
    the dummies out and moving the small couplings to VSS from both nets
    brought it to 1.2 times the schematic's time with the same margins.
