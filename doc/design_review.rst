@@ -381,14 +381,17 @@ marked extracted come from the sign-off run named in the README.
      - hidden
      - A probe on the schematic opened each loop at its cascode gate:
        56.9 to 100 deg, crossings at 0.28 to 49 MHz, and no crossing in
-       pass mode (loop gain -48 dB). No CI bench yet; listed as pending
-       (regulator_loops).
-     - pending regulator_loops
+       pass mode (loop gain -48 dB). The regulators bench now reads each
+       loop on the extracted cell from the closed-loop impedances across
+       its amplifier device. The n-side X regulator keeps 44.7 deg at
+       ff_hot and misses the 45 deg row.
+     - regulator_loops row, missed
    * - 37
      - No bench measures Z output resistance or the Z/X ratio against
        the Z voltage near the rails.
      - bench
      - Z/X ratio, transfer and error current are measured by the
-       ztransfer bench. Z output resistance near the rails has no CI
-       bench and stays listed (z_output_resistance).
-     - zx rows, z_error_current row, pending z_output_resistance
+       ztransfer bench. The regulators bench measures Z output resistance
+       at nine levels from 0.2 V to VDD - 0.2 V. It is 0.29 Mohm at
+       1.42 V, ff_hot and 1.62 V, where the Z pass device is in triode.
+     - zx rows, z_error_current row, z_output_resistance row, missed

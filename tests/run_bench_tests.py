@@ -44,6 +44,8 @@ FIGURES = {
     "ztransfer": ["zx_ratio_error_pct", "zx_mag_error_pct", "zx_phase_deg", "zerr_ua"],
     "cell": ["x_rout_ohm", "x_drive_ua", "cell_current_ua", "cell_offset_mv"],
     "offset_step": ["step_mv", "offset_low_mv", "offset_high_mv", "transition_v"],
+    "regulators": ["pm_zreg_p", "pm_zreg_n", "pm_xreg_p", "pm_xreg_n", "pm_regulators", "z_rout_mohm",
+                   "z_rout_level_v"],
 }
 BENCHES = tomllib.loads((ROOT / "signoff" / "channel.toml").read_text())["bench"]
 POSTS = {bench["name"]: bench["post"] for bench in BENCHES if "post" in bench}
@@ -240,6 +242,46 @@ def x_output(x_rout, x_source, x_sink):
     return dict(x_rout_ohm=(max(resistances), max(resistances) * 1e-3), x_drive_ua=(min(drives) * 1e6, 0.3))
 
 
+def regulators(**given):
+    """Worst margin of each stand-in regulation loop over the bench's five dc points, and the smallest Z output
+    resistance over its nine Z levels."""
+    plain = dict(a=100, p1=30e3, p2=10e6, p3=100e9, slope=0)
+    settings = {loop: dict(plain) for loop in ("zp", "zn", "xp", "xn")}
+    for name, value in given.items():
+        key, loop = name.rsplit("_", 1)
+        if loop in settings:
+            settings[loop][key] = value
+    expect = {}
+    for loop, setting in settings.items():
+        worst = None
+        for level in (VDD / 2, VDD / 2, VDD / 2, 0.2, VDD - 0.2):
+            gain = setting["a"] * (1 + setting["slope"] * (level - VDD / 2))
+            poles = (setting["p1"], setting["p2"], setting["p3"])
+            magnitude = lambda f: gain / math.prod(abs(1 + 1j * f / pole) for pole in poles)
+            if magnitude(10) <= 1:
+                continue
+            low, high = 10, 10e9
+            for _ in range(100):
+                middle = math.sqrt(low * high)
+                low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+            margin = 180 - sum(math.degrees(math.atan(low / pole)) for pole in poles)
+            worst = margin if worst is None else min(worst, margin)
+        expect[f"pm_{loop}"] = worst
+    result = {f"pm_{loop[0]}reg_{loop[1]}": (value, 0.5) for loop, value in
+              ((loop, expect[f"pm_{loop}"]) for loop in settings)}
+    result["pm_regulators"] = (min(expect.values()), 0.5)
+
+    # Z conductance z_g0 + 2 z_g1 (v(Z) - VREF) beside z_cap, at 1 kHz where the capacitance counts most
+    g0, g1, cap = given.get("z_g0", 5e-9), given.get("z_g1", 0), given.get("z_cap", 0)
+    levels = [0.2 + (VDD - 0.4) * n / 8 for n in range(9)]
+    routs = [1 / abs(g0 + 2 * g1 * (level - VDD / 2) + 2j * math.pi * 1e3 * cap) / 1e6 for level in levels]
+    smallest = min(routs)
+    result["z_rout_mohm"] = (smallest, smallest * 1e-3)
+    if g1:
+        result["z_rout_level_v"] = (levels[routs.index(smallest)], 1e-3)
+    return result
+
+
 SOURCE_LIMITED = {"x_rout": 10, "x_source": "60u", "x_sink": "200u", "cell_iq": "70u"}
 SINK_LIMITED = {"x_rout": 10, "x_source": "200u", "x_sink": "60u", "cell_iq": "70u"}
 WORST_FIRST = {"p2_inst": 2e6, "alpha_inst": 0.5, "alpha_sum": -0.5, "alpha_bp": 0.5, "p2_lp": 1e6,
@@ -257,6 +299,14 @@ R2_WORSE = {"z_gain": 1.004, "z_leak": -0.16e-6, "z_pole": 30e6, "z_error": 0.2e
 R1_WORSE = {"z_gain": 1.004, "z_leak": -0.05e-6, "z_pole": 10e6, "z_error": -0.2e-6}
 R2_PHASE_WORSE = {"z_gain": 0.998, "z_leak": 0, "z_pole": 10e6, "z_error": 0.1e-6, "z_cap": 1e-12}
 R1_PHASE_WORSE = {"z_gain": 0.998, "z_leak": 0, "z_pole": 10e6, "z_error": 0.1e-6, "z_cap": 0.1e-12}
+Z_P_WORST = {"p2_zp": 3e6, "p2_zn": 5e6, "p2_xp": 8e6, "p2_xn": 20e6}
+X_N_WORST = {"p2_zp": 20e6, "p2_zn": 8e6, "p2_xp": 5e6, "p2_xn": 3e6}
+LOW_END_WORSE = {"slope_zn": -0.8, "p2_zn": 5e6, "z_g1": -2.5e-9}
+HIGH_END_WORSE = {"slope_xp": 0.8, "p2_xp": 5e6, "z_g1": 2.5e-9}
+THIRD_POLE = {"p3_xp": 1.5e6}
+UNSTABLE = {"p2_zn": 1e6, "p3_zn": 1e6}
+OPEN_AT_HIGH_END = {"slope_zp": -1.42, "p2_zp": 4e6}
+Z_CAPACITIVE = {"z_g1": 2.5e-9, "z_cap": 1e-12}
 
 
 def cases():
@@ -420,6 +470,22 @@ def cases():
         fails("offset_step", "dead", follower, {"gain": 0}, models=True),
         fails("offset_step", "low_gain", follower, {"gain": 1}, models=True),
         fails("offset_step", "no_cell", "absent_cell.spice", {}, models=True),
+
+        known("regulators", "z_p_worst", "regulated_cell.spice", Z_P_WORST, **regulators(**Z_P_WORST)),
+        known("regulators", "x_n_worst", "regulated_cell.spice", X_N_WORST, **regulators(**X_N_WORST)),
+        known("regulators", "low_end_worse", "regulated_cell.spice", LOW_END_WORSE, **regulators(**LOW_END_WORSE)),
+        known("regulators", "high_end_worse", "regulated_cell.spice", HIGH_END_WORSE,
+              **regulators(**HIGH_END_WORSE)),
+        known("regulators", "third_pole", "regulated_cell.spice", THIRD_POLE, **regulators(**THIRD_POLE)),
+        known("regulators", "unstable", "regulated_cell.spice", UNSTABLE, **regulators(**UNSTABLE)),
+        known("regulators", "open_at_high_end", "regulated_cell.spice", OPEN_AT_HIGH_END,
+              **regulators(**OPEN_AT_HIGH_END)),
+        known("regulators", "z_capacitive", "regulated_cell.spice", Z_CAPACITIVE, **regulators(**Z_CAPACITIVE)),
+        fails("regulators", "positive_feedback", "regulated_cell.spice", {"sign_zn": -1}),
+        fails("regulators", "not_regulating", "regulated_cell.spice", {"a_xp": 0.5}),
+        fails("regulators", "inverted_at_low_end", "regulated_cell.spice", {"slope_xn": 5}),
+        fails("regulators", "no_regulator_nets", "conveyor_cell.spice", {"cell_iq": "70u"}),
+        fails("regulators", "no_cell", "absent_cell.spice", {}),
     ]
 
 
