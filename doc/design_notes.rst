@@ -366,6 +366,17 @@ Channel routing loads the inner nets
    nodes' capacitance, 44.6 deg without gate_p and gate_n's, and 48.2 deg
    without any, so the fold nodes' routing costs most.
 
+Buffer margin restored with 0.9 pF
+   In the same shortened deck a zero resistor 1.25 times longer gave
+   43.7 deg and 0.75 times 40.1 deg, and Miller capacitors of 0.9 pF and
+   1.0 pF gave 48.2 and 53.6 deg. With 0.9 pF (21.2 um square) the
+   stability bench on the extraction read a buffer margin of 48.4 deg at
+   ff_hot, 56.7 deg at tt and 60.7 deg at ss_cold, and the cell is drawn
+   with them. The follower bandwidths fell by about 8 % (bp 4.14 MHz at
+   ff_hot) and the Z/X magnitude error at ss_cold rose from 2.47 to
+   2.96 %, rows that were already open. These runs are `signoff sim`
+   on the extraction of the commit that brought the capacitors in.
+
 Neighbouring signal tracks
    Tracks were ordered by name, so fold_a ran beside fold_b (28 fF),
    gate_p beside gate_n (43 fF) and X beside XF (16 fF) in every channel

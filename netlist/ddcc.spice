@@ -138,8 +138,8 @@ xpzd z_src_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4
 * the zero resistors stay near 20 kohm. with 25 kohm the zero fell under the crossing while
 * the output nfet sank 35 ua at ss_cold, and the buffer's crossing doubled.
 * the bottom plates face the resistors to keep x light.
-xccp X comp_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; 0.8 pf, 55 deg at ff_hot with 30 ua out of x
+xccp X comp_p sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2  ; 0.9 pf, buffer margin at ff_hot with out 0.6 v above vref
 xrzp comp_p gate_p VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; about 20 kohm, zero near the 2 pf load pole
-xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; as xccp
+xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2  ; as xccp
 xrzn comp_n gate_n VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; as xrzp
 .ends ddcc
