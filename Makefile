@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all layout plot channel sim test bench-tests signoff pending case-summing crossings clean
+.PHONY: all layout plot datasheet channel sim test bench-tests signoff pending case-summing crossings clean
 
 all: test
 
@@ -19,6 +19,20 @@ layout:
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/ddcc.gds doc/ddcc_layout.png
 
+# the datasheet's curves and tables, outside CI, from the last sign-off run of the channel and
+# three response runs of the extracted channel: make datasheet RUN="signoff run at commit ..."
+CURVE_CORNERS := tt ss_cold ff_hot
+datasheet: layout
+	@test -n "$(RUN)" || { echo "name the sign-off run that build/signoff/channel holds: make datasheet RUN=..."; exit 1; }
+	@test -s build/signoff/channel/spec/values.csv || { echo "no sign-off run of the channel in build/signoff/channel"; exit 1; }
+	@rm -rf build/curves && mkdir -p build/curves
+	@test -x build/venv/bin/python || { python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib==3.10.0; }
+	@set -e; for corner in $(CURVE_CORNERS); do \
+	  signoff sim bench/curves.toml response --corner $$corner --samples 0 --out build/curves/response_$$corner > build/curves/response_$$corner.log; \
+	done
+	build/venv/bin/python bench/curves.py build/signoff/channel/spec build/curves doc "$(RUN)"
+	python3 doc/datasheet.py build/signoff/channel/spec build/curves doc/datasheet.in.rst doc/datasheet.rst "$(RUN)"
+
 # main job: the whole channel from power-up at one corner
 channel:
 	signoff sim signoff/channel.toml channel --corner $(CORNER)
@@ -31,6 +45,7 @@ test: layout bench-tests signoff pending
 
 bench-tests:
 	python3 tests/run_bench_tests.py
+	python3 tests/test_curves.py
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

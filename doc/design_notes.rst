@@ -223,6 +223,52 @@ X output resistance at ff_hot
    and wider, the Z error current was 0.347 uA and the cell current
    87.1 uA at tt, but the resistance stayed at 5.12 ohm. Neither was kept.
 
+   On the extracted cell the resistance read 7.56 ohm at ff_hot at rest,
+   set by the gain at the class-AB gate nodes. The operating points there
+   showed the top sources at 0.196 V against a Vdsat of 0.125 V (gds
+   2.2 uS), the P cascodes 50 mV from triode with an intrinsic gain of 13,
+   and the bottom mirror 13 mV from triode (gds 15 uS). The input pfets'
+   59 uS, about 4 Mohm at the gates and the 0.58 mS of the output devices
+   account for the figure. Each size below was tried on a scratch copy of
+   the extracted cell, on the cell bench at ff_hot at rest.
+
+   ============================================  ============  ==========================================
+   change                                        X rout (ohm)  note
+   ============================================  ============  ==========================================
+   P cascodes 96/3, 128/4 or 128/2               7.1-7.3       little gain from the cascodes alone
+   xpcp at w = 3 um (casc_p higher)              7.06          headroom moved to the cascodes
+   top sources 108/6 and 144/8 (same W/L)        5.18          their current fell to 3.76 and 3.60 uA
+                                                 4.28          and the output rest current rose 6 to 9 %
+   top sources 118/6 and 164/8 (4.1 uA)          6.53          current restored against the l = 4 diode
+                                                 5.95
+   top sources 212/10 and 264/12                 6.46          no lower gds beyond l = 8 um
+                                                 7.14
+   N cascodes 18/3, alone and with tops 164/8    5.87          fold_e rose 10 mV to 0.19 V, which pair
+                                                 4.31          one cannot spare at 0.1 V common mode
+   tops 164/8, N cascodes 14/3 or 18/4           5.07          fold_e kept near 0.18 V
+                                                 4.41
+   tops 164/8, bottom mirror 36/3                4.88
+   tops 164/8, mirror resistors halved           5.01          would raise the mirror's offset share
+   ============================================  ============  ==========================================
+
+   With top sources of 164/8 um and N cascodes of 18/4 um the
+   extracted cell reads 4.42 ohm at ff_hot, 1.76 ohm at tt and 1.44 ohm at
+   ss_cold, with 77.4 uA of cell current at tt, a gm spread of 13.2, 11.9
+   and 12.0 % and a k spread of 1.83, 1.03 and 0.43 % (ff_hot, tt,
+   ss_cold). The Z error current reads 0.320 uA sigma of 30 samples and
+   the cell offset 2.32 mV. On 100 samples the Z error current is 0.348 uA
+   against 0.358 uA for the previous cell, so both sit at the limit and
+   the 30-sample figure depends on the draw. The fold nodes gain about
+   140 fF of device capacitance on fold_e and fold_f and 50 fF on fold_a
+   and fold_b, and 44 to 74 fF of wiring, which lowers their poles by about
+   a quarter. The top sources widen the cell from 152 to 263 um. With 30 um
+   fingers in their row the cell measures 58 700 um2 with 18 to 38 fF less
+   wiring on the fold nodes, but the Z error current of that layout reads
+   0.393 uA on the 30-sample draw. Neither layout was kept, because the
+   cell already measures more than twice the area budget of the
+   architecture and the X resistance costs 0.4 % of gain at ff_hot, where
+   the gain row reads 9.95 V/V. The stability bench was not run on it.
+
 Cell offset from the input pfets
    On the extracted cell the cell offset reads 2.45 mV sigma of 30 samples
    at tt. A small-signal sum of each device's share, with the kit's
