@@ -46,6 +46,7 @@ test: layout bench-tests signoff pending
 bench-tests:
 	python3 tests/run_bench_tests.py
 	python3 tests/test_curves.py
+	python3 tests/test_datasheet.py
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
