@@ -247,6 +247,61 @@ Input pfets in triode at fs_hot
    at ff_hot (gm spread 17.0 to 44.3 %). No fixed folding-node level
    serves both, so the cascode bias must follow the pfets. This is open.
 
+Margin of the n-side X regulator
+   On the extracted cell the n-side X regulator kept 46.1 deg at ff_hot,
+   46.5 deg at tt and 47.5 deg at ss_cold (regulators bench), worst with
+   X sourcing 30 uA or with Z 0.2 V below VDD. Its sense diode (xnxd)
+   runs below 1 uA, so regx_n is the loop's second pole, close to the
+   16 MHz crossing. In a copy of the extraction at ff_hot, 50 fF more on
+   regx_n read 38.0 deg and 50 fF on x_src_n 44.2 deg. A MIM capacitor
+   of about 0.1 pF from xgate_n to VSS (xcxn) moves the crossing to
+   12 MHz. The extracted cell now reads 55.1 deg at tt, 54.3 deg at
+   ss_cold and 54.9 deg at ff_hot for the worst of the four loops, and
+   54.9 to 56.5 deg for this one. THD at ff_hot stayed at -50.3 dB
+   (-43.2 dB at 50 kHz), and at ss_cold the Z/X magnitude moved from
+   2.444 to 2.454 % and the phase from 10.74 to 10.77 deg. In the copies,
+   1.5 and 2 times the current of xpxb gave 43.4 and 41.6 deg, xnxa at
+   2/2 um 42.0 deg and 50 fF 51.1 deg. Twice the sense current gave
+   52.4 deg, but it moves the X Vds, and xpzd would have to follow.
+
+Z error current drawn again
+   The capacitor reorders the extracted netlist, so every mismatch draw
+   falls on another device. With the same DC circuit the 30-sample Z
+   error current moved from 0.280 to 0.390 uA sigma at tt, and from 0.262
+   to 0.391 uA at ss_cold (ztransfer bench). A scratch copy of the
+   bench's operating point over 120 seeds at tt reads 0.346 uA without
+   the capacitor and 0.363 uA with it, and its blocks of 30 seeds range
+   from 0.280 to 0.421 uA and from 0.329 to 0.391 uA. Over 200 seeds at
+   ss_cold it reads 0.326 and 0.313 uA. The cell's Z error is at the
+   0.35 uA limit with or without the capacitor, and the row's figure
+   depends on the draw. This is open.
+
+Z output resistance near VDD
+   At ff_hot, 1.62 V and Z at 1.42 V the Z bottom pfet (xpoz) carries
+   39 uA at 0.168 V against a Vdsat of 0.174 V, which leaves it 13.5 kohm
+   of output resistance, and the pass device (xpozc) has 32 mV. The Z
+   regulation loop keeps 24 dB there, and Z reads 0.289 Mohm (18.5 Mohm
+   at 1.27 V). A sweep of the two pfets alone at 39 uA and 85 C, with
+   the cascode gate driven at 39 dB, the gain that reproduces 0.28 Mohm
+   at the cell's split, needs about 0.43 V across the stack for 50 Mohm,
+   0.20 to 0.24 V on the bottom device and 0.19 to 0.23 V on the cascode.
+   With 60 dB it still needs about 0.30 V. Within 0.2 V the best split
+   (0.08 V on the bottom device) gives about 1.6 Mohm.
+
+   Three attempts were made on copies of the extraction at ff_hot and
+   1.62 V (regulators and thd benches). An xpxa two and four times wider
+   lowered the X Vsd to 0.128 and 0.086 V, and Z read 0.59 and
+   0.79 Mohm at 1.42 V, but fell from 78 to 41 and 19 Mohm at 1.12 V.
+   THD read -51.2 and -48.1 dB against -50.3 dB, and with the wider one
+   the X and Z bottom devices sit deep in triode. A pass device twice as
+   wide (xpozc 384/1) had a Vdsat of 0.138 V against 0.198 V but still
+   only 31 mV across it, and read 0.38 Mohm (THD -50.1 dB). Output pfets
+   twice as wide (xpox and xpoz 280/1.56, with xpabr doubled for the
+   same rest current) had a Vdsat of 0.132 V and read 0.42 Mohm at
+   1.42 V and 100 Mohm at 1.12 V, with THD at -51.5 dB. None was kept.
+   The row needs about twice the 0.2 V that the cell requirement leaves
+   at the rail. This is open.
+
 Channel
 -------
 

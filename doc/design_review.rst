@@ -383,9 +383,10 @@ marked extracted come from the sign-off run named in the README.
        56.9 to 100 deg, crossings at 0.28 to 49 MHz, and no crossing in
        pass mode (loop gain -48 dB). The regulators bench now reads each
        loop on the extracted cell from the closed-loop impedances across
-       its amplifier device. The n-side X regulator keeps 44.7 deg at
-       ff_hot and misses the 45 deg row.
-     - regulator_loops row, missed
+       its amplifier device. A capacitor of about 0.1 pF at the n-side X
+       regulator's output brought every loop to 54.3 deg or more at each
+       corner (design notes).
+     - regulator_loops row
    * - 37
      - No bench measures Z output resistance or the Z/X ratio against
        the Z voltage near the rails.

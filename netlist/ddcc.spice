@@ -131,6 +131,9 @@ xnxa xgate_n regx_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 
 xpxs regx_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; matches xprsd
 xpxb xgate_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 2.5 ua
 xpzd z_src_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; gives z what xpxs gives x
+* the sense diode runs below 1 ua, so regx_n is this loop's second pole, close to its crossing.
+* xcxn lowers the crossing. keep regx_n short, as 50 ff more there costs 8 deg.
+xcxn xgate_n VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; about 0.1 pf, crossing from 16 to 12 mhz
 
 * compensation
 * miller caps from x straight to the output gates. the cascode nodes are not low enough in

@@ -69,7 +69,7 @@ The conveyor schematic with estimated wire loads gave 45.3 deg of buffer margin 
 
 ![conveyor layout](doc/ddcc_layout.png)
 
-The drawn conveyor (above, from `make plot`) measures 44 400 um2 in signoff/ddcc.toml, twice the area budget of the architecture.
+The drawn conveyor (above, from `make plot`) measures 44 500 um2 in signoff/ddcc.toml, twice the area budget of the architecture.
 
 ## Interface
 
