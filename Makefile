@@ -33,13 +33,18 @@ datasheet: layout
 	build/venv/bin/python bench/curves.py build/signoff/channel/spec build/curves doc "$(RUN)"
 	python3 doc/datasheet.py build/signoff/channel/spec build/curves doc/datasheet.in.rst doc/datasheet.rst "$(RUN)"
 
-# main job: the whole channel from power-up at one corner
-channel:
-	signoff sim signoff/channel.toml channel --corner $(CORNER)
+# main job: the whole channel from power-up at one corner, ending in one line with its gain
+channel: layout
+	@signoff sim signoff/channel.toml channel --corner $(CORNER) --samples 0 | tee build/channel.log
+	@sed -n 's/^row function[_a-z]*, \([a-z]*\)[a-z ]*: \([-0-9.e]*\) V\/V (\(.*\)) at \([a-z_]*\)$$/channel gain \2 V\/V at \4, \1 (\3)/p' build/channel.log | tail -n 1 | grep . || { echo "channel gain: no figure"; exit 1; }
 
-# one bench while designing: make sim BENCH=gain CORNER=ss_cold
-sim:
+# one bench while designing: make sim BENCH=gain CORNER=ss_cold; stability adds each loop's margin at each DC point
+# (0 quiescent, 1 and 2 common mode 0.1 V and VDD - 0.1 V, 3 and 4 +60 mV and -60 mV differential)
+BENCHES = $(shell python3 -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('signoff/channel.toml', 'rb'))['bench']))")
+sim: layout
+	@test -n "$(BENCH)" || { echo "benches: $(BENCHES); corners: tt ss_cold ff_hot"; exit 1; }
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
+	@if [ "$(BENCH)" = stability ]; then grep 'point [0-9]: phase margin' build/signoff/channel.sim.stability/spec/stability/$(CORNER)/run.log; fi
 
 test: layout bench-tests signoff pending
 
