@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all layout plot channel sim test bench-tests signoff pending case-summing crossings clean
+.PHONY: all layout plot channel sim model test bench-tests signoff pending case-summing crossings clean
 
 all: test
 
@@ -27,10 +27,19 @@ channel:
 sim:
 	signoff sim signoff/channel.toml $(BENCH) --corner $(CORNER)
 
+# the real-number model alone in Icarus, with the typical parameters of model/channel_params.svh
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -I model -o build/model/channel.vvp model/channel.sv model/channel_tb.sv
+	vvp -n build/model/channel.vvp +test=sine +amplitude=0.12 +output=build/model/sine.txt
+	vvp -n build/model/channel.vvp +test=step +amplitude=2e-3 +settle=20000 +record=10000 +every=1 \
+	  +output=build/model/step.txt
+
 test: layout bench-tests signoff pending
 
 bench-tests:
 	python3 tests/run_bench_tests.py
+	python3 tests/test_model.py
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

@@ -1,0 +1,17 @@
+localparam real GAIN = 9.9864;
+localparam real OFFSET = -0.124e-3;
+localparam real CM_GAIN = 0.233e-3;
+localparam real F0 = 99.227e3;
+localparam real Q = 0.7083;
+localparam real FILTER_GAIN = 0.99911;
+localparam real FILTER_OFFSET = -0.258e-3;
+localparam real BUFFER_GAIN = 0.99989;
+localparam real BUFFER_OFFSET = -0.119e-3;
+localparam real Z_HEADROOM_LOW = 0.2146;
+localparam real Z_KNEE_LOW = 0.1345;
+localparam real Z_HEADROOM_HIGH = 0.2265;
+localparam real Z_KNEE_HIGH = 0.1290;
+localparam real X_HEADROOM_LOW = 0.1866;
+localparam real X_KNEE_LOW = 0.0649;
+localparam real X_HEADROOM_HIGH = 0.1841;
+localparam real X_KNEE_HIGH = 0.0416;
