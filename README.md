@@ -15,7 +15,7 @@ The design is described in doc/architecture.rst, its review in doc/design_review
 
 ## Status
 
-The conveyor is drawn in Magic and its own configuration, signoff/ddcc.toml, ends `SIGNOFF PASS`: zero DRC errors, an LVS match, and no dead zone of the extracted cell's input gm at any corner. The channel, signoff/channel.toml, simulates that extraction in all five conveyor instances (the bias block is not drawn and keeps its schematic), and ends `SIGNOFF OPEN`. Gain, flatness, offset, CMRR, filter Q, power, function, start-up and the instrumentation, sum, bp and lp phase margins are met at every corner. Open are THD at 1.62 V (at 10 kHz, at 50 kHz and over mismatch), the buffer's phase margin at ff_hot (42.6 deg, where the extracted routing took 2.7 deg), the Z/X transfer and follower bandwidth rows that the Miller current sets, X output resistance at ff_hot, the cell offset and offset-step rows, the noise stretch row, the crossings at skewed process, and the model and datasheet, which are not built. Each stands in signoff/pending with its best figure and reason, and the attempts made on each are in doc/design_notes.rst.
+The conveyor is drawn in Magic and its own configuration, signoff/ddcc.toml, ends `SIGNOFF PASS`: zero DRC errors, an LVS match, and no dead zone of the extracted cell's input gm at any corner. The channel, signoff/channel.toml, simulates that extraction in all five conveyor instances (the bias block is not drawn and keeps its schematic), and ends `SIGNOFF OPEN`. Gain, flatness, offset, CMRR, filter Q, power, function, start-up and the instrumentation, sum, bp and lp phase margins are met at every corner. Open are THD at 1.62 V (at 10 kHz, at 50 kHz and over mismatch), the buffer's phase margin at ff_hot (42.6 deg, where the extracted routing took 2.7 deg), the Z/X transfer and follower bandwidth rows that the Miller current sets, X output resistance at ff_hot, the cell offset and offset-step rows, the noise stretch row, the crossings at skewed process, and the datasheet, which is not built. Each stands in signoff/pending with its best figure and reason, and the attempts made on each are in doc/design_notes.rst.
 
 ## Results
 
@@ -31,7 +31,7 @@ Every figure below is from one `signoff run signoff/channel.toml` with the extra
 | filter Q | 0.672 to 0.742 | | 0.696 (ss_cold) to 0.714 | met |
 | idle power at tt (mW) | at most 1.0 | | 0.715 | met |
 | input noise at 10 kHz at tt (nV/rtHz), stretch | at most 40 | | 62.6 | missed |
-| THD against amplitude, model, stretch | | | | not built |
+| 10 kHz swing at -60 dB THD, model, stretch (Vpp) | | 1.480 (ff_hot) | 1.226 (ss_cold) | printed |
 | function, channel from power-up, 1 kHz (V/V) | 9.8 to 10.2 | 10.013 | 9.953 (ff_hot) | met |
 | phase margin, instrumentation (deg) | at least 45 | 85.8 | 81.4 (ff_hot) | met |
 | phase margin, sum follower (deg) | at least 45 | 66.8 | 63.8 (ff_hot) | met |
@@ -39,9 +39,9 @@ Every figure below is from one `signoff run signoff/channel.toml` with the extra
 | phase margin, lp follower (deg) | at least 45 | 66.8 | 65.8 (ff_hot) | met |
 | phase margin, buffer (deg) | at least 45 | 54.0 | 42.6 (ff_hot) | missed |
 | start-up settling (us) | at most 100 | 1.7 | 10.5 (ss_cold) | met |
-| model -3 dB frequency against transistors (%) | at most 3 | | | not built |
+| model -3 dB frequency against transistors (%) | at most 3 | 0.041 (ss_cold) | 0.495 (ff_hot) | met |
 
-The run's summary gives each row's worst and best corner, not each corner. The project's own rows, in the same form:
+The two model rows are from `signoff sim signoff/channel.toml model` at each corner at commit a871197, which was made after the whole run and changed no circuit. The run's summary gives each row's worst and best corner, not each corner. The project's own rows, in the same form:
 
 | row | limit | best | worst | status |
 |---|---|---|---|---|
@@ -86,14 +86,14 @@ The ADC must convert OUT against the channel's VREF pin. The signal currents of 
 
 ## Set-up
 
-The project needs ngspice, Magic, Netgen, the SKY130 PDK under `PDK_ROOT` (sky130A), Python 3 and the sign-off command `signoff`, which judges the design against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the list in signoff/pending.
+The project needs ngspice, Icarus Verilog, Magic, Netgen, the SKY130 PDK under `PDK_ROOT` (sky130A), Python 3 and the sign-off command `signoff`, which judges the design against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the list in signoff/pending.
 
 ```
 export PDK_ROOT=/opt/pdk
 make test
 ```
 
-`make test` (which .ci/run calls) draws the conveyor from layout/ddcc.tcl (`make layout`), runs the tests of the benches' measurements and then `signoff run` on every configuration in signoff/, and prints the open items. `make channel` runs the main job, the whole channel from power-up at the typical corner. `make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner. `make crossings` runs each block's shortest bench at the crossing corners, outside CI.
+`make test` (which .ci/run calls) draws the conveyor from layout/ddcc.tcl (`make layout`), runs the tests of the benches' measurements and then `signoff run` on every configuration in signoff/, and prints the open items. `make channel` runs the main job, the whole channel from power-up at the typical corner. `make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner. `make crossings` runs each block's shortest bench at the crossing corners, outside CI. `make model` runs the channel's real-number model alone in Icarus Verilog with its typical parameters.
 
 One whole run of .ci/run in a fresh clone with the extracted conveyor took 24 min 39 s of wall time on this project's 8-core machine, part of it shared with other simulations, most of it in the stability bench, the mismatch runs and the distortion transients. The figure is a benchmark, not a timed test.
 
@@ -102,7 +102,8 @@ One whole run of .ci/run in a fresh clone with the extracted conveyor took 24 mi
 | folder | contents |
 |---|---|
 | netlist/ | the cell (ddcc), the bias block and the block levels, hand-written SPICE |
-| bench/ | the ngspice testbenches, one per figure group, and their shared sources |
+| bench/ | the ngspice testbenches, one per figure group, their shared sources, and the model's command bench |
+| model/ | the channel's real-number SystemVerilog model, its testbench and its typical parameters |
 | layout/ | the conveyor's Magic Tcl layout script and the script that draws its picture |
 | signoff/ | the sign-off configurations of the channel and of the drawn conveyor, the locked limits and the pending list |
 | tests/ | tests of the benches' measurements, stand-in circuits and recorded cases |
