@@ -182,6 +182,13 @@ def falling_crossing(rows, reference=REFERENCE_HZ):
     raise BenchError("the response never falls 3 dB")
 
 
+def agreement(model_frequency, transistor_frequency):
+    """Distance of the model's frequency from the transistors', in percent of the latter."""
+    if not transistor_frequency > 0 or not model_frequency > 0:
+        raise BenchError("a -3 dB frequency is not positive")
+    return 100 * abs(model_frequency / transistor_frequency - 1)
+
+
 def impulse_response(levels):
     """Impulse response from a step response whose first sample precedes the step."""
     if len(levels) < 3:
@@ -417,13 +424,16 @@ class Model:
 
 
 def main():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        print(f"error: the sign-off environment lacks {', '.join(missing)}")
+        return 1
+    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
-            os.environ[name]
-    except (KeyError, ValueError) as error:
-        print(f"error: the sign-off environment is incomplete: {error}")
+    except ValueError:
+        print(f"error: SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number")
         return 1
     try:
         log = simulate(folder, vdd)
@@ -445,13 +455,14 @@ def main():
         model_f3db = model.corner(2e-3)
         targets = [0.2 + SWING_STEP * n for n in range(round((vdd + 0.2) / SWING_STEP))]
         swing = largest_swing(model.tone, [target / (2 * total) for target in targets])
+        error_pct = agreement(model_f3db, transistor_corner)
     except BenchError as error:
         print(f"error: model bench: {error}")
         return 1
 
     print(f"transistor channel: -3 dB at {transistor_corner / 1e3:.3f} kHz, model: {model_f3db / 1e3:.3f} kHz")
     figures = dict(
-        f3db_error_pct=100 * abs(model_f3db / transistor_corner - 1), swing_vpp=swing,
+        f3db_error_pct=error_pct, swing_vpp=swing,
         transistor_f3db_khz=transistor_corner / 1e3, model_f3db_khz=model_f3db / 1e3,
         model_gain=values["GAIN"], model_offset_mv=1e3 * values["OFFSET"],
         model_cmrr_db=20 * math.log10(abs(values["GAIN"]) / max(abs(values["CM_GAIN"]), 1e-10 * abs(values["GAIN"]))),

@@ -131,11 +131,13 @@ def echo_case(text, key, count):
 
 
 def main_without(variable):
+    """The bench with one variable of its environment missing, or with a header file that is missing."""
     def case():
+        folder = Path(tempfile.mkdtemp(prefix="bench_", dir=WORK))
         environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF")}
-        environment.update(SIGNOFF_DIR=str(WORK), SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice",
-                           SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
-        environment.pop(variable)
+        environment.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(CASES / "absent_header.spice"),
+                           SIGNOFF_NETLIST=str(CASES / "conveyor_cell.spice"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
+        environment.pop(variable, None)
         done = subprocess.run([sys.executable, str(ROOT / "bench" / "model.py")], env=environment,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=60)
         if done.returncode != 0 and " = " not in done.stdout:
@@ -208,10 +210,14 @@ def cases():
         ("echo_missing", echo_case("differential 1 0 1 0\n", "rest", 3), None),
         ("echo_garbled", echo_case("rest -1e-3 2e-3 nan\n", "rest", 3), None),
         ("echo_short", echo_case("rest -1e-3 2e-3\n", "rest", 3), None),
+        ("agreement_model_high", lambda: model.agreement(103e3, 100e3), (3, 1e-9)),
+        ("agreement_model_low", lambda: model.agreement(98e3, 100e3), (2, 1e-9)),
+        ("agreement_no_corner", lambda: model.agreement(98e3, 0), None),
         ("signed_negative", lambda: model.signed(-3.0, 4.0), (-5.0, 1e-12)),
         ("signed_positive", lambda: model.signed(3.0, -4.0), (5.0, 1e-12)),
         ("bench_without_header", main_without("SIGNOFF_HEADER"), None),
         ("bench_without_supply", main_without("SIGNOFF_VDD"), None),
+        ("bench_header_file_missing", main_without(None), None),
     ]
 
 
