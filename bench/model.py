@@ -23,6 +23,14 @@ TONE_HZ = 10e3
 SWING_STEP = 0.1
 SWING_ITERATIONS = 8
 
+# the thd row's supply, and the bridge tones (peak of SP - CM) that give about 0.8 and 1.2 Vpp at OUT
+TONE_VDD = 1.62
+TONE_LEVELS = (0.02, 0.03)
+TONE_SETTLE = 50e-6
+TONE_PERIODS = 1
+SWEEP_POINTS = 15
+FIT_PASSES = 2
+
 INIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -113,6 +121,60 @@ quit 0
 
 {spare}
 .end
+"""
+
+
+TONE_DECK = """model bench: channel tones at {corner}
+
+.include {header}
+.include {netlist}
+.include {root}/netlist/inst_amp.spice
+.include {root}/netlist/biquad.spice
+.include {root}/netlist/buffer.spice
+.include {root}/netlist/channel.spice
+.include {root}/bench/fixture.spice
+
+.param level = {first}
+
+vdd VDD 0 {{vdd}}
+xref VREF 0 vref_source
+xib IBIAS VDD ibias_source
+
+vcm CM 0 dc {{vdd/2}}
+vdp SP CM dc 0 sin(0 {{level}} {frequency} 0 0 0)
+esn SN CM SP CM -1
+xbridge SP SN INP INN bridge
+
+xdut INP INN VREF IBIAS OUT LP BP VDD 0 channel
+xload OUT VREF adc_load
+
+* as the thd bench, to hold the solver's own distortion far below the channel's
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save OUT VREF VDD
+alterparam vdd = {vdd}
+{runs}
+echo "done"
+quit 0
+.endc
+
+{spare}
+.end
+"""
+
+TONE_RUN = """alterparam level = {level}
+reset
+tran 10n {stop} {settle} 20n
+linearize OUT VREF VDD
+let supply = mean(v(VDD))
+echo "supply{index} $&supply"
+let level = v(OUT) - v(VREF)
+wrdata {name} level
+destroy all
 """
 
 
@@ -236,6 +298,69 @@ def distortion(samples, periods, harmonics=HARMONICS):
     return 20 * math.log10(max(rest, 1e-30 * fundamental) / fundamental)
 
 
+def harmonics(samples, periods):
+    """Amplitude A of the sine u, and the second and third harmonics relative to it as phasors referred
+    to a fundamental in sine phase: u + a2 u^2 + a3 u^3 gives -a2 A/2 and j a3 A^2/4."""
+    count = len(samples)
+    if periods < 1 or count % periods or count // periods <= 8:
+        raise BenchError(f"{count} samples do not hold {periods} whole periods")
+
+    def phasor(k):
+        return 2 / count * sum(value * cmath.exp(-2j * math.pi * k * periods * n / count)
+                               for n, value in enumerate(samples))
+
+    first = phasor(1)
+    if abs(first) < 1e-9:
+        raise BenchError("the record holds no fundamental")
+    turn = first / (-1j * abs(first))
+    second = phasor(2) / turn ** 2
+    third = phasor(3) / turn ** 3
+
+    # a3 adds 3 a3 A^3/4 to the fundamental, so it is taken off to leave the amplitude of u
+    amplitude = abs(first) - 3 * third.imag
+    return amplitude, second / amplitude, third / amplitude
+
+
+def step_along(modelled, measured, direction):
+    """The real step s along a unit direction that brings the modelled phasor to the measured one's
+    magnitude: the root nearest the in-phase part of their difference, or the closest approach."""
+    along = (modelled * direction.conjugate()).real
+    discriminant = along ** 2 - abs(modelled) ** 2 + abs(measured) ** 2
+    if discriminant < 0:
+        return -along
+    wanted = ((measured - modelled) * direction.conjugate()).real
+    roots = (-along + math.sqrt(discriminant), -along - math.sqrt(discriminant))
+    return min(roots, key=lambda root: abs(root - wanted))
+
+
+def polynomial(transistor, model):
+    """Steps of a2 and a3 that bring the model's second and third harmonics to the transistor channel's
+    levels, from lists of (amplitude, h2, h3) at the same tones. Each tone gives a step of the
+    harmonic's phasor along the polynomial's own direction, and the steps are fitted by least squares
+    over the amplitudes."""
+    if len(transistor) != len(model) or len(transistor) < 2:
+        raise BenchError("the polynomial needs the same two or more tones from the channel and the model")
+    amplitudes = [amplitude for amplitude, _, _ in transistor]
+    second = [step_along(m2, h2, 1) for (_, h2, _), (_, m2, _) in zip(transistor, model)]
+    third = [step_along(m3, h3, 1j) for (_, _, h3), (_, _, m3) in zip(transistor, model)]
+    a2 = -2 * sum(s * a for s, a in zip(second, amplitudes)) / sum(a ** 2 for a in amplitudes)
+    a3 = 4 * sum(s * a ** 2 for s, a in zip(third, amplitudes)) / sum(a ** 4 for a in amplitudes)
+    return a2, a3
+
+
+def read_tone(path, periods=TONE_PERIODS, frequency=TONE_HZ, step=STEP_NS * 1e-9):
+    """The last whole periods of a tone on a uniform grid, from a wrdata file of time and level."""
+    rows = read_table(path, 2)
+    count = round(periods / (frequency * step))
+    if len(rows) < count + 1:
+        raise BenchError(f"{path} holds {len(rows)} samples, fewer than {count + 1}")
+    rows = rows[-count - 1:-1]
+    spacing = (rows[-1][0] - rows[0][0]) / (count - 1)
+    if abs(spacing / step - 1) > 1e-3:
+        raise BenchError(f"{path} is sampled every {spacing:.4g} s, not {step:.4g} s")
+    return [level for _, level in rows]
+
+
 def largest_swing(measure, amplitudes, limit=THD_LIMIT, iterations=SWING_ITERATIONS):
     """Largest swing whose THD meets the limit below the first amplitude that misses it. measure(amplitude)
     gives (swing, thd_db); the amplitudes rise."""
@@ -357,27 +482,52 @@ def write_parameters(path, values):
     Path(path).write_text("".join(f"localparam real {name} = {value:.9e};\n" for name, value in values.items()))
 
 
+def run_deck(folder, name, deck, ends):
+    (folder / ".spiceinit").write_text(INIT)
+    (folder / name).write_text(deck)
+    for end in ends:
+        (folder / end).unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=900,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"ngspice did not run: {error}")
+    (folder / name).with_suffix(".log").write_text(done.stdout)
+    errors = [match.group(0).strip() for match in ERROR.finditer(done.stdout)]
+    if done.returncode != 0 or errors or not re.search(r"(?m)^done\s*$", done.stdout):
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): "
+                         f"{errors[0] if errors else 'no end mark'}")
+    return done.stdout
+
+
+def simulate_tones(folder):
+    """Transistor channel at the thd row's supply, one run per tone: OUT about VREF over whole periods."""
+    stop = TONE_SETTLE + TONE_PERIODS / TONE_HZ + 1e-6
+    runs = "".join(TONE_RUN.format(level=level, stop=f"{stop:.6g}", settle=f"{TONE_SETTLE:.6g}",
+                                   name=f"tone{index}.txt", index=index)
+                   for index, level in enumerate(TONE_LEVELS))
+    deck = TONE_DECK.format(corner=os.environ["SIGNOFF_CORNER"], header=os.environ["SIGNOFF_HEADER"],
+                            netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, first=TONE_LEVELS[0],
+                            frequency=TONE_HZ, vdd=TONE_VDD, runs=runs, spare=SPARE)
+    names = [f"tone{index}.txt" for index in range(len(TONE_LEVELS))]
+    log = run_deck(folder, "tones.sp", deck, names)
+    records = []
+    for index, name in enumerate(names):
+        supply = read_echo(log, f"supply{index}", 1)[0]
+        if abs(supply - TONE_VDD) > 1e-6:
+            raise BenchError(f"the tone ran at {supply:.4g} V, not {TONE_VDD} V")
+        records.append(read_tone(folder / name))
+    return records
+
+
 def simulate(folder, vdd):
     """Block simulations of the channel's transistors: the deck's log and its files."""
     span = 1.5 * vdd / 40
     deck = DECK.format(corner=os.environ["SIGNOFF_CORNER"], header=os.environ["SIGNOFF_HEADER"],
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, ramp_turn="0.5m", ramp_stop="1.5m",
                        ramp_step="2u", ramp_high=f"{span:.6g}", ramp_low=f"{-span:.6g}", spare=SPARE)
-    (folder / ".spiceinit").write_text(INIT)
-    (folder / "model.sp").write_text(deck)
-    for name in ("response.txt", "channel.txt", "ramp.txt"):
-        (folder / name).unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=900,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"ngspice did not run: {error}")
-    (folder / "model.log").write_text(done.stdout)
-    errors = [match.group(0).strip() for match in ERROR.finditer(done.stdout)]
-    if done.returncode != 0 or errors or not re.search(r"(?m)^done\s*$", done.stdout):
-        raise BenchError(f"ngspice failed (exit {done.returncode}): {errors[0] if errors else 'no end mark'}")
-    return done.stdout
+    return run_deck(folder, "model.sp", deck, ("response.txt", "channel.txt", "ramp.txt"))
 
 
 class Model:
@@ -422,6 +572,25 @@ class Model:
         samples = self.record("sine", amplitude, TONE_HZ, steps, 2 * steps, steps // 200)
         return max(samples) - min(samples), distortion(samples, 2)
 
+    def harmonics(self, amplitude):
+        steps = round(1 / (TONE_HZ * STEP_NS * 1e-9))
+        return harmonics(self.record("sine", amplitude, TONE_HZ, steps, 2 * steps, steps // 200), 2)
+
+
+def sweep(measure, reach, low=0.2, points=SWEEP_POINTS):
+    """(swing, thd_db) rows from measure(target), for targets of linear swing spread evenly from low to
+    reach. The swings must rise."""
+    rows = [measure(low + (reach - low) * n / (points - 1)) for n in range(points)]
+    if any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
+        raise BenchError("the model's swing does not rise with its input")
+    return rows
+
+
+def write_sweep(path, rows, corner, vdd):
+    lines = [f"# model THD of OUT against its swing, 10 kHz, {corner} at {vdd:g} V", "# out_vpp thd_db"]
+    lines += [f"{swing:.6f} {thd:.3f}" for swing, thd in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
 
 def main():
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
@@ -449,9 +618,25 @@ def main():
         ramp = read_table(folder / "ramp.txt", 4)
         limits = swing_limits(ramp, 0.5e-3, vdd)
         values = parameters(rest, differential, common, fit, limits, vdd)
+        values.update(A2=0.0, A3=0.0)
+        total = values["GAIN"] * values["FILTER_GAIN"] * values["BUFFER_GAIN"]
+
+        # distortion below the knees, from tones at the thd row's supply
+        tones = simulate_tones(folder)
+        transistor_tones = [harmonics(record, TONE_PERIODS) for record in tones]
+        for _ in range(FIT_PASSES):
+            shaped = Model(folder, values, TONE_VDD)
+            step2, step3 = polynomial(transistor_tones, [shaped.harmonics(2 * level) for level in TONE_LEVELS])
+            values["A2"] += step2
+            values["A3"] += step3
+        transistor_thd = distortion(tones[-1], TONE_PERIODS)
+        low_supply = Model(folder, values, TONE_VDD)
+        model_vpp, model_thd = low_supply.tone(2 * TONE_LEVELS[-1])
+        reach = low_supply.tone(2 * TONE_VDD / (2 * total))[0]
+        rows = sweep(lambda target: low_supply.tone(target / (2 * total)), reach)
+        write_sweep(folder / "sweep.txt", rows, os.environ["SIGNOFF_CORNER"], TONE_VDD)
 
         model = Model(folder, values, vdd)
-        total = values["GAIN"] * values["FILTER_GAIN"] * values["BUFFER_GAIN"]
         model_f3db = model.corner(2e-3)
         targets = [0.2 + SWING_STEP * n for n in range(round((vdd + 0.2) / SWING_STEP))]
         swing = largest_swing(model.tone, [target / (2 * total) for target in targets])
@@ -460,6 +645,8 @@ def main():
         print(f"error: model bench: {error}")
         return 1
 
+    print(f"at {TONE_VDD} V and 10 kHz, transistor channel: THD {transistor_thd:.2f} dB at "
+          f"{2 * transistor_tones[-1][0]:.3f} Vpp, model: {model_thd:.2f} dB at {model_vpp:.3f} Vpp")
     print(f"transistor channel: -3 dB at {transistor_corner / 1e3:.3f} kHz, model: {model_f3db / 1e3:.3f} kHz")
     figures = dict(
         f3db_error_pct=error_pct, swing_vpp=swing,
@@ -470,7 +657,9 @@ def main():
         model_buffer_gain=values["BUFFER_GAIN"], model_buffer_offset_mv=1e3 * values["BUFFER_OFFSET"],
         model_vf_low_v=vdd / 2 + limits["z"]["low"][0], model_vf_high_v=vdd / 2 + limits["z"]["high"][0],
         model_out_low_v=vdd / 2 + limits["x"]["low"][0] if limits["x"]["low"] else 0.0,
-        model_out_high_v=vdd / 2 + limits["x"]["high"][0] if limits["x"]["high"] else vdd)
+        model_out_high_v=vdd / 2 + limits["x"]["high"][0] if limits["x"]["high"] else vdd,
+        model_a2=values["A2"], model_a3=values["A3"], model_thd_db=model_thd, transistor_thd_db=transistor_thd,
+        model_thd_vpp=model_vpp)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

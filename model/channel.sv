@@ -18,6 +18,10 @@ module channel #(
     parameter real BUFFER_GAIN = 1.0,
     parameter real BUFFER_OFFSET = 0.0,
 
+    // distortion below the knees, on OUT's swing about VREF: u + A2 u^2 + A3 u^3
+    parameter real A2 = 0.0,
+    parameter real A3 = 0.0,
+
     // swing of the Z outputs (vf, BP, LP) and of the buffer's X output (OUT): knee starts from the rails
     parameter real Z_HEADROOM_LOW = 0.1,
     parameter real Z_HEADROOM_HIGH = 0.1,
@@ -67,6 +71,12 @@ module channel #(
         clip_z = clip(v, Z_HEADROOM_LOW, VDD - Z_HEADROOM_HIGH, Z_KNEE_LOW, Z_KNEE_HIGH);
     endfunction
 
+    // the last levels of the Z knees
+    function automatic real hold_z(input real v);
+        hold_z = v > VDD - Z_HEADROOM_HIGH + Z_KNEE_HIGH ? VDD - Z_HEADROOM_HIGH + Z_KNEE_HIGH :
+                 v < Z_HEADROOM_LOW - Z_KNEE_LOW ? Z_HEADROOM_LOW - Z_KNEE_LOW : v;
+    endfunction
+
     function automatic real clip_x(input real v);
         clip_x = clip(v, X_HEADROOM_LOW, VDD - X_HEADROOM_HIGH, X_KNEE_LOW, X_KNEE_HIGH);
     endfunction
@@ -81,7 +91,7 @@ module channel #(
     end
 
     always #(STEP_NS) begin
-        real sum, lp_part, bp_next, lp_next;
+        real sum, lp_part, bp_next, lp_next, out_level;
 
         // instrumentation stage
         vf = clip_z(VREF + GAIN * (INP - INN + OFFSET) + CM_GAIN * ((INP + INN) / 2.0 - VREF)) - VREF;
@@ -92,15 +102,18 @@ module channel #(
         lp_part = R * bp + lp;
         bp_next = (sum - P * lp_part) / (1.0 + P + P * R);
         lp_next = lp_part + R * bp_next;
-        bp = clip_z(VREF + bp_next) - VREF;
-        lp = clip_z(VREF + lp_next) - VREF;
+        // the knees bend the outputs, and the states are only held at the knees' last levels, because a knee
+        // applied to a state at every step compounds into a hard clip well below the knee's own limit
+        bp = hold_z(VREF + bp_next) - VREF;
+        lp = hold_z(VREF + lp_next) - VREF;
         drive_last = drive;
 
-        BP = VREF + bp;
-        LP = VREF + lp;
+        BP = clip_z(VREF + bp);
+        LP = clip_z(VREF + lp);
 
         // buffer
-        OUT = clip_x(VREF + BUFFER_GAIN * lp + BUFFER_OFFSET);
+        out_level = BUFFER_GAIN * (LP - VREF) + BUFFER_OFFSET;
+        OUT = clip_x(VREF + out_level + A2 * out_level * out_level + A3 * out_level * out_level * out_level);
     end
 
 endmodule

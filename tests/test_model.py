@@ -15,7 +15,7 @@ import model  # noqa: E402
 
 VDD = 1.8
 BASE = dict(GAIN=10.0, OFFSET=0.0, CM_GAIN=0.0, F0=100e3, Q=0.707, FILTER_GAIN=1.0, FILTER_OFFSET=0.0,
-            BUFFER_GAIN=1.0, BUFFER_OFFSET=0.0, Z_HEADROOM_LOW=0.1, Z_HEADROOM_HIGH=0.1, Z_KNEE_LOW=0.05,
+            BUFFER_GAIN=1.0, BUFFER_OFFSET=0.0, A2=0.0, A3=0.0, Z_HEADROOM_LOW=0.1, Z_HEADROOM_HIGH=0.1, Z_KNEE_LOW=0.05,
             Z_KNEE_HIGH=0.05, X_HEADROOM_LOW=0.1, X_HEADROOM_HIGH=0.1, X_KNEE_LOW=0.05, X_KNEE_HIGH=0.05)
 
 
@@ -70,6 +70,58 @@ def ramp(start, width, out_start=None, out_width=None, gain=10.0, span=0.12, cou
 
 def thd_of(second, third):
     return 20 * math.log10(math.hypot(second, third))
+
+
+def bent_tone(amplitude, a2, a3, phase=0.0, count=400, periods=2):
+    """A sine through u + a2 u^2 + a3 u^3."""
+    line = [amplitude * math.sin(2 * math.pi * periods * n / count + phase) for n in range(count)]
+    return [u + a2 * u * u + a3 * u ** 3 for u in line]
+
+
+def polynomial_case(a2, a3, phase=0.0, model_a2=0.0, model_a3=0.0, amplitudes=(0.4, 0.6)):
+    """a2 and a3 fitted to the tones of one polynomial against those of another."""
+    def case():
+        transistor = [model.harmonics(bent_tone(a, a2, a3, phase), 2) for a in amplitudes]
+        bare = [model.harmonics(bent_tone(a, model_a2, model_a3, 0.3), 2) for a in amplitudes]
+        return model.polynomial(transistor, bare)
+    return case
+
+
+def tone_file_case(text):
+    def case():
+        path = Path(tempfile.mkdtemp(prefix="tonefile_", dir=WORK)) / "tone.txt"
+        path.write_text(text)
+        return len(model.read_tone(path))
+    return case
+
+
+def tone_rows(count, step=10e-9):
+    return "time level\n" + "".join(f"{n * step:.9e} {math.sin(2 * math.pi * 1e4 * n * step):.9e}\n"
+                                     for n in range(count))
+
+
+def model_polynomial_case(a2, a3):
+    """The compiled model's own harmonics, read back as its polynomial."""
+    def case():
+        folder = Path(tempfile.mkdtemp(prefix="poly_", dir=WORK))
+        channel = model.Model(folder, dict(BASE, A2=a2, A3=a3), VDD)
+        with_polynomial = [channel.harmonics(a) for a in (0.04, 0.06)]
+        channel = model.Model(folder, BASE, VDD)
+        without = [channel.harmonics(a) for a in (0.04, 0.06)]
+        return model.polynomial(with_polynomial, without)
+    return case
+
+
+def sweep_case(measure, reach):
+    def case():
+        path = Path(tempfile.mkdtemp(prefix="sweep_", dir=WORK)) / "sweep.txt"
+        model.write_sweep(path, model.sweep(measure, reach), "tt", 1.62)
+        rows = [[float(field) for field in line.split()] for line in path.read_text().splitlines()
+                if not line.startswith("#")]
+        if not all(len(row) == 2 for row in rows) or any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
+            raise model.BenchError("the sweep file is not two rising columns")
+        return len(rows), rows[0][0], rows[-1][0], rows[-1][1]
+    return case
 
 
 def swing_curve(points):
@@ -171,6 +223,8 @@ def cases():
         ("model_tone_swing", model_tone_case(0), (2 * 0.02 * 10 * abs(lowpass(100e3, 0.707)(10e3)), 1e-3)),
         ("model_tone_clipped_high", model_tone_case(1, Z_HEADROOM_HIGH=0.85, Z_KNEE_HIGH=1e-3), (-15, 10)),
         ("model_tone_clipped_top", model_tone_case("top", Z_HEADROOM_HIGH=0.85, Z_KNEE_HIGH=1e-3), (0.051, 0.001)),
+        ("model_tone_knee_not_compounded", model_tone_case("top", Z_HEADROOM_HIGH=0.75, Z_KNEE_HIGH=0.05),
+         (0.15 + 0.05 * (1 - math.exp(-(0.15 + 0.05 * (1 - math.exp(-1)) - 0.15) / 0.05)), 4e-3)),
         ("model_tone_clipped_bottom", model_tone_case("top", X_HEADROOM_LOW=0.85, X_KNEE_LOW=1e-3), (0.2, 0.001)),
         ("model_tone_clipped_swing", model_tone_case(0, Z_HEADROOM_HIGH=0.85, Z_KNEE_HIGH=1e-3), (0.25, 0.01)),
 
@@ -203,6 +257,31 @@ def cases():
         ("knee_expanding", limits_case("high", (-0.6, 0.6), (0.05, 0.05), expand=True), None),
         ("knee_beyond_ramp", limits_case("high", (-2.0, 2.0), (0.05, 0.05)), None),
 
+        ("polynomial_negative_second_negative_third", polynomial_case(-0.02, -0.05), ((-0.02, -0.05), 1e-4)),
+        ("polynomial_positive_second_negative_third", polynomial_case(0.03, -0.01), ((0.03, -0.01), 1e-4)),
+        ("polynomial_negative_second_positive_third", polynomial_case(-0.01, 0.03), ((-0.01, 0.03), 1e-4)),
+        ("polynomial_shifted_fundamental", polynomial_case(0.02, 0.04, phase=0.9), ((0.02, 0.04), 1e-4)),
+        ("polynomial_above_the_model", polynomial_case(-0.03, -0.06, model_a2=-0.01, model_a3=-0.02),
+         ((-0.02, -0.04), 1e-4)),
+        ("polynomial_below_the_model", polynomial_case(0.01, 0.01, model_a2=0.03, model_a3=0.05),
+         ((-0.02, -0.04), 1e-4)),
+        ("step_quadrature", lambda: model.step_along(0.003, 0.001 + 0.004j, 1), ((math.sqrt(17) - 3) * 1e-3, 1e-9)),
+        ("step_quadrature_third", lambda: model.step_along(0.003j, 0.004 - 0.001j, 1j),
+         ((-math.sqrt(17) - 3) * 1e-3, 1e-9)),
+        ("step_unreachable", lambda: model.step_along(0.004j, 0.001, 1), (0, 1e-12)),
+        ("polynomial_one_tone", polynomial_case(0.02, 0.02, amplitudes=(0.5,)), None),
+        ("harmonics_silent", lambda: model.harmonics([0.0] * 400, 2), None),
+        ("harmonics_part_period", lambda: model.harmonics(bent_tone(0.5, 0.01, 0.01)[:-3], 2), None),
+        ("model_polynomial", model_polynomial_case(-0.04, 0.08), ((-0.04, 0.08), 1e-3)),
+        ("model_polynomial_thd", model_tone_case(1, A2=0.05), (20 * math.log10(0.05 * 0.2 * abs(
+            lowpass(100e3, 0.707)(10e3)) / 2), 0.3)),
+        ("tone_file", tone_file_case(tone_rows(10100)), (10000, 0)),
+        ("tone_file_short", tone_file_case(tone_rows(8000)), None),
+        ("tone_file_coarse", tone_file_case(tone_rows(10100, step=20e-9)), None),
+        ("tone_file_garbled", tone_file_case(tone_rows(10100).replace("e-05 ", "e-05 x", 1)), None),
+        ("sweep_rising", sweep_case(lambda target: (0.99 * target, -80 + 20 * target), 1.4),
+         ((15, 0.198, 1.386, -52), 1e-3)),
+        ("sweep_flat", sweep_case(lambda target: (min(target, 1.0), -70), 1.4), None),
         ("table_garbled", file_case("garbled_ramp.txt", 4), None),
         ("table_short_line", file_case("short_ramp.txt", 4), None),
         ("table_missing", file_case("absent_ramp.txt", 4), None),
