@@ -26,10 +26,11 @@ SWING_ITERATIONS = 8
 # the thd row's supply, and the bridge tones (peak of SP - CM) that give about 0.8 and 1.2 Vpp at OUT
 TONE_VDD = 1.62
 TONE_LEVELS = (0.02, 0.03)
-TONE_SETTLE = 50e-6
+TONE_SETTLE = 30e-6
 TONE_PERIODS = 1
 SWEEP_POINTS = 15
 FIT_PASSES = 2
+SETTLED = 1e-4
 
 INIT = """set num_threads=1
 set ng_nomodcheck
@@ -134,14 +135,16 @@ TONE_DECK = """model bench: channel tones at {corner}
 .include {root}/netlist/channel.spice
 .include {root}/bench/fixture.spice
 
-.param level = {first}
+.param level = 0
+.param ramp = 1
 
 vdd VDD 0 {{vdd}}
 xref VREF 0 vref_source
 xib IBIAS VDD ibias_source
 
 vcm CM 0 dc {{vdd/2}}
-vdp SP CM dc 0 sin(0 {{level}} {frequency} 0 0 0)
+vdp TONE CM dc 0 sin(0 {{level}} {frequency} 0 0 0)
+vdr SP TONE dc 0 pwl(0 0 {ramp_turn} {{ramp * {ramp_high}}} {ramp_stop} {{ramp * {ramp_low}}})
 esn SN CM SP CM -1
 xbridge SP SN INP INN bridge
 
@@ -155,8 +158,19 @@ xload OUT VREF adc_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save OUT VREF VDD
+save OUT VREF VDD SP SN xdut.vf
 alterparam vdd = {vdd}
+reset
+
+* swing at this supply
+tran {ramp_step} {ramp_stop} 0 {ramp_step}
+let drive = v(SP) - v(SN)
+let vf_level = v(xdut.vf) - v(VREF)
+let out_level = v(OUT) - v(VREF)
+wrdata ramp_tones.txt drive vf_level out_level
+destroy all
+alterparam ramp = 0
+
 {runs}
 echo "done"
 quit 0
@@ -354,7 +368,11 @@ def read_tone(path, periods=TONE_PERIODS, frequency=TONE_HZ, step=STEP_NS * 1e-9
     count = round(periods / (frequency * step))
     if len(rows) < count + 1:
         raise BenchError(f"{path} holds {len(rows)} samples, fewer than {count + 1}")
-    rows = rows[-count - 1:-1]
+    rows = rows[-count - 1:]
+    levels = [level for _, level in rows]
+    if abs(levels[-1] - levels[0]) > SETTLED * (max(levels) - min(levels)):
+        raise BenchError(f"{path} moves by {levels[-1] - levels[0]:.3g} V over a period, so it has not settled")
+    rows = rows[:-1]
     spacing = (rows[-1][0] - rows[0][0]) / (count - 1)
     if abs(spacing / step - 1) > 1e-3:
         raise BenchError(f"{path} is sampled every {spacing:.4g} s, not {step:.4g} s")
@@ -469,6 +487,12 @@ def parameters(rest, differential, common, fit, limits, vdd):
     values = dict(GAIN=gain, OFFSET=vf_rest / gain, CM_GAIN=signed(*common), F0=fit["f0"], Q=fit["q"],
                   FILTER_GAIN=fit["gain"], FILTER_OFFSET=lp_rest - fit["gain"] * vf_rest,
                   BUFFER_GAIN=buffer_gain, BUFFER_OFFSET=out_rest - buffer_gain * lp_rest)
+    values.update(knees(limits, vdd))
+    return values
+
+
+def knees(limits, vdd):
+    values = {}
     for stage, side in limits.items():
         for edge in ("low", "high"):
             # a stage with no limit of its own on the ramp clips at the rail
@@ -502,23 +526,26 @@ def run_deck(folder, name, deck, ends):
 
 
 def simulate_tones(folder):
-    """Transistor channel at the thd row's supply, one run per tone: OUT about VREF over whole periods."""
+    """Transistor channel at the thd row's supply: OUT about VREF over whole periods of each tone, and the
+    swing ramp of the corner's own run."""
+    span = 1.5 * TONE_VDD / 40
     stop = TONE_SETTLE + TONE_PERIODS / TONE_HZ + 1e-6
     runs = "".join(TONE_RUN.format(level=level, stop=f"{stop:.6g}", settle=f"{TONE_SETTLE:.6g}",
                                    name=f"tone{index}.txt", index=index)
                    for index, level in enumerate(TONE_LEVELS))
     deck = TONE_DECK.format(corner=os.environ["SIGNOFF_CORNER"], header=os.environ["SIGNOFF_HEADER"],
-                            netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, first=TONE_LEVELS[0],
-                            frequency=TONE_HZ, vdd=TONE_VDD, runs=runs, spare=SPARE)
+                            netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, frequency=TONE_HZ, vdd=TONE_VDD,
+                            ramp_turn="0.5m", ramp_stop="1.5m", ramp_step="2u", ramp_high=f"{span:.6g}",
+                            ramp_low=f"{-span:.6g}", runs=runs, spare=SPARE)
     names = [f"tone{index}.txt" for index in range(len(TONE_LEVELS))]
-    log = run_deck(folder, "tones.sp", deck, names)
+    log = run_deck(folder, "tones.sp", deck, names + ["ramp_tones.txt"])
     records = []
     for index, name in enumerate(names):
         supply = read_echo(log, f"supply{index}", 1)[0]
         if abs(supply - TONE_VDD) > 1e-6:
             raise BenchError(f"the tone ran at {supply:.4g} V, not {TONE_VDD} V")
         records.append(read_tone(folder / name))
-    return records
+    return records, read_table(folder / "ramp_tones.txt", 4)
 
 
 def simulate(folder, vdd):
@@ -622,15 +649,17 @@ def main():
         total = values["GAIN"] * values["FILTER_GAIN"] * values["BUFFER_GAIN"]
 
         # distortion below the knees, from tones at the thd row's supply
-        tones = simulate_tones(folder)
+        tones, low_ramp = simulate_tones(folder)
+        low_values = dict(values, **knees(swing_limits(low_ramp, 0.5e-3, TONE_VDD), TONE_VDD))
         transistor_tones = [harmonics(record, TONE_PERIODS) for record in tones]
         for _ in range(FIT_PASSES):
-            shaped = Model(folder, values, TONE_VDD)
+            shaped = Model(folder, low_values, TONE_VDD)
             step2, step3 = polynomial(transistor_tones, [shaped.harmonics(2 * level) for level in TONE_LEVELS])
-            values["A2"] += step2
-            values["A3"] += step3
+            low_values["A2"] += step2
+            low_values["A3"] += step3
+        values.update(A2=low_values["A2"], A3=low_values["A3"])
         transistor_thd = distortion(tones[-1], TONE_PERIODS)
-        low_supply = Model(folder, values, TONE_VDD)
+        low_supply = Model(folder, low_values, TONE_VDD)
         model_vpp, model_thd = low_supply.tone(2 * TONE_LEVELS[-1])
         reach = low_supply.tone(2 * TONE_VDD / (2 * total))[0]
         rows = sweep(lambda target: low_supply.tone(target / (2 * total)), reach)

@@ -15,5 +15,5 @@ localparam real X_HEADROOM_LOW = 0.1866;
 localparam real X_KNEE_LOW = 0.0649;
 localparam real X_HEADROOM_HIGH = 0.1841;
 localparam real X_KNEE_HIGH = 0.0416;
-localparam real A2 = -3.617e-3;
-localparam real A3 = -2.685e-3;
+localparam real A2 = -3.921e-3;
+localparam real A3 = -4.097e-3;

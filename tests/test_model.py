@@ -95,8 +95,8 @@ def tone_file_case(text):
     return case
 
 
-def tone_rows(count, step=10e-9):
-    return "time level\n" + "".join(f"{n * step:.9e} {math.sin(2 * math.pi * 1e4 * n * step):.9e}\n"
+def tone_rows(count, step=10e-9, drift=0.0):
+    return "time level\n" + "".join(f"{n * step:.9e} {math.sin(2 * math.pi * 1e4 * n * step) + drift * n:.9e}\n"
                                      for n in range(count))
 
 
@@ -276,6 +276,7 @@ def cases():
         ("model_polynomial_thd", model_tone_case(1, A2=0.05), (20 * math.log10(0.05 * 0.2 * abs(
             lowpass(100e3, 0.707)(10e3)) / 2), 0.3)),
         ("tone_file", tone_file_case(tone_rows(10100)), (10000, 0)),
+        ("tone_file_drifting", tone_file_case(tone_rows(10100, drift=1e-7)), None),
         ("tone_file_short", tone_file_case(tone_rows(8000)), None),
         ("tone_file_coarse", tone_file_case(tone_rows(10100, step=20e-9)), None),
         ("tone_file_garbled", tone_file_case(tone_rows(10100).replace("e-05 ", "e-05 x", 1)), None),
