@@ -102,6 +102,7 @@ module channel #(
         lp_part = R * bp + lp;
         bp_next = (sum - P * lp_part) / (1.0 + P + P * R);
         lp_next = lp_part + R * bp_next;
+
         // the knees bend the outputs, and the states are only held at the knees' last levels, because a knee
         // applied to a state at every step compounds into a hard clip well below the knee's own limit
         bp = hold_z(VREF + bp_next) - VREF;
