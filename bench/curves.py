@@ -170,7 +170,7 @@ def draw(signoff_runs, curve_runs, out, run):
         axis.set_xlabel("OUT swing at 10 kHz (Vpp)")
         axis.set_ylabel("THD (dB)")
         axis.grid(True, alpha=0.3)
-        axis.set_title(f"THD against amplitude, model at tt, {run}", fontsize=9)
+        axis.set_title(f"THD against amplitude at 10 kHz, model at tt and 1.62 V, {run}", fontsize=9)
         figure.tight_layout()
         figure.savefig(out / "thd_amplitude.png")
         plt.close(figure)

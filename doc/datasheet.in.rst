@@ -110,7 +110,8 @@ Curves
 
 .. figure:: thd_amplitude.png
 
-   THD of OUT at 10 kHz against its swing, from the real-number model at tt.
+   THD of OUT at 10 kHz against its swing, from the real-number model at tt
+   with its coefficients fitted at 1.62 V.
 
 .. figure:: gm_common_mode.png
 
