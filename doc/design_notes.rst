@@ -503,6 +503,45 @@ Deep n-wells and MIM plates too close
    before a second isolated group and brings each capacitor's top plate
    out in metal4 1.8 um to the left of its bottom plate.
 
+Model
+-----
+
+These runs are ``signoff sim signoff/channel.toml model`` and the thd
+bench on the extracted conveyor, with the bias block's schematic.
+
+Swing limits from a DC sweep
+   A DC sweep of the channel's input needed gmin steps at every point and
+   ran for 10 CPU minutes without finishing. The bench takes the swing
+   limits from a transient ramp of 0.5 ms each way instead (19.5 s), whose
+   lag is a constant offset that the line fit takes up.
+
+Distortion from the slow ramp
+   The ramp's residual from its line at tt and 1.62 V gave coefficients
+   that predict about -64 dB of THD at 1.2 Vpp, where the thd bench reads
+   -55.9 dB, so the ramp cannot resolve the 10 kHz distortion. The output
+   polynomial is fitted to two 10 kHz tones of the channel at 1.62 V
+   instead, about 0.8 and 1.2 Vpp.
+
+Knees applied to the filter states
+   The first tone fit read -49.0 dB at tt against -55.9 dB, because the
+   Z knees bent the biquad states at every 10 ns step and compounded into
+   a hard clip (LP peaked at 0.587 V instead of 0.597 V). The states are
+   now only held at the knees' last levels, and without its polynomial the
+   model reads -67 dB at 1.2 Vpp.
+
+Knees from the corner's supply
+   At ff_hot the 1.62 V model first used knees from the ramp at 1.98 V and
+   read -47.1 dB against the transistors' -50.2 dB. Knees from a second
+   ramp at 1.62 V give -51.6 dB. The model stays 1.4 to 2.1 dB optimistic
+   at every corner, because a cubic cannot give the harmonics above the
+   third (HD5 is -56.6 dB at ff_hot).
+
+Fault that the model row missed
+   One C1 unit dropped gives Q = 0.672 at tt, just inside the filter Q
+   row, so the planted filter fault shorts a C2 unit instead (Q 0.747 at
+   tt and 0.754 at ff_hot). The model agreement row does not catch either,
+   because the model takes its f0 and Q from the same circuit.
+
 Sign-off configuration
 ----------------------
 
