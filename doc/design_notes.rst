@@ -539,7 +539,7 @@ Knees from the corner's supply
 Fault that the model row missed
    One C1 unit dropped gives Q = 0.672 at tt, just inside the filter Q
    row, so the planted filter fault shorts a C2 unit instead (Q 0.747 at
-   tt and 0.754 at ff_hot). The model agreement row does not catch either,
+   tt and 0.754 at ff_hot). The model agreement row reads 0.367 % with it,
    because the model takes its f0 and Q from the same circuit.
 
 Sign-off configuration
