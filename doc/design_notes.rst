@@ -189,6 +189,20 @@ Offset compared on 30 samples
    300-sample cell offset runs of scratch copies of the offset and cell
    benches instead.
 
+Channel offset drawn again
+   Each device added to the cell moves every later device's mismatch draw.
+   The channel offset row read 2.59 to 2.76 mV on the cell with 0.8 pF
+   Miller capacitors and 3.44 mV at 0.1 V common mode (2.51 and 2.78 mV at
+   0.9 and 1.7 V) once the regulator capacitor was added, in the whole
+   sign-off run at commit 1a98b21. One sample
+   (seed 13) reads -10.0 mV there. Its instrumentation X rests 7.3 mV below
+   VREF with the bridge at zero, so the instrumentation cell's own offset
+   sets it, at 0.1 V and 0.9 V alike, where only the P pairs carry
+   current at tt. Input pfets of twice the area (212/1.06 um) gave
+   3.14 to 3.18 mV at the three common modes, seed 13 at -11.5 mV, and a
+   buffer margin of 43.8 deg at ff_hot, so they were not kept. The
+   device behind seed 13 was not found, and the row is open.
+
 Steering lost at skewed process
    In the crossing runs the cell's total gm moved by 50.8 % over common
    mode with fast pfets and slow nfets at 85 C and 1.62 V (15.9 % at
