@@ -322,6 +322,53 @@ Z error current drawn again
    0.35 uA limit with or without the capacitor, and the row's figure
    depends on the draw. This is open.
 
+Z error current by device
+   Each device's share of the Z error current was taken from the
+   extracted cell at tt as the change of the Z current for 1 mV in series
+   with its gate, times its threshold sigma from the kit's mismatch model
+   (5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, over
+   the root of the gate area). The sum in quadrature is 0.363 uA, against
+   0.395 uA over seeds 1 to 120 of a copy of the bench's operating point
+   (0.359 uA on seeds 1 to 30, as the row reads). The four output devices
+   give 78 % of the variance. The input pair, the bottom mirror and the
+   top sources act through the X current, which carries the cell offset
+   over R1.
+
+   ============================  =============  ================  ==========
+   devices                       sigma Vt (mV)  dI_Z/dV (uA/V)    share (uA)
+   ============================  =============  ================  ==========
+   xpox, xpoz (140/1.56)         0.737          230               0.170 each
+   xnox, xnoz (64/2)             0.482          313               0.151 each
+   xp1a, xp1b, xp2a, xp2b        1.03           53                0.055 each
+   xnrd, xnra                    2.73           18                0.049 each
+   xnmire, xnmirf                0.643          72                0.047 each
+   xprd, xpra                    2.72           13                0.035 each
+   xptopa, xptopb                0.642          47                0.030 each
+   xprsd, xprsa                  3.85           6.4               0.024 each
+   xnzd, xnxs                    2.73           8.5               0.023 each
+   xpzd, xpxs                    3.85           4.6               0.018 each
+   xnrsd, xnrsa                  1.93           4.9               0.009 each
+   every other device                                             below 0.007
+   ============================  =============  ================  ==========
+
+   The regulators' current sources at four times the area and the same
+   W/L (xnrd, xnra, xnxs and xnzd at 2/8, xprsd, xprsa, xpxs and xpzd at
+   4/8) lowered the estimate to 0.355 uA and the 120-seed figure to
+   0.392 uA on a copy of the extraction, but the drawn cell grew from
+   44 660 to 48 335 um2. Output devices of twice the area at the same W/L
+   (198/2.2 and 90.5/2.83, with xpabr and xnabr at the same L and W/L)
+   read 0.306 uA on the same seeds. Three times the area (242.5/2.7 and
+   111/3.46) read 0.268 uA, with blocks of 30 seeds from 0.231 to
+   0.304 uA. Drawn, that cell measures 56 952 um2, its extraction reads
+   0.215 uA on 120 seeds (the layout reorders the draws) and 0.240 uA by
+   the sum. The rest currents moved from 15.95 to 16.5 uA (pfet) and 15.6
+   to 15.7 uA (nfet) at tt, and the X bottom pfet kept 0.167 V against a
+   Vdsat of 0.128 V at ff_hot. Its gate area on gate_p and gate_n took
+   the buffer's margin at ff_hot from 48.4 to 37.7 deg and ugf_bp from
+   4.14 to 3.61 MHz (stability bench, extracted). None was kept. The row
+   needs about a third less variance from the output devices, and their
+   gate area is what the buffer's margin cannot spare. This is open.
+
 Z output resistance near VDD
    At ff_hot, 1.62 V and Z at 1.42 V the Z bottom pfet (xpoz) carries
    39 uA at 0.168 V against a Vdsat of 0.174 V, which leaves it 13.5 kohm
@@ -403,6 +450,13 @@ Loop gain at the feedback pin
 ``alter`` on a source named by a variable
    ``alter @vp_$loop[acmag]`` is read as list indexing and does nothing.
    ``alter vp_$loop acmag = 1`` works.
+
+Mismatch draws outside sign-off
+   A copy of a sample's deck run with plain ngspice read another Z error
+   current (0.692 uA against 0.631 uA for seed 1), because the draws
+   follow the start-up file that sign-off writes (ngbehavior hsa and the
+   other settings in build/signoff/NAME/spice/.spiceinit). Scratch runs
+   set SPICE_USERINIT_DIR to that folder.
 
 Stability break at XF with a 100 ohm VREF
    The break left the reference's return path closed, and the
