@@ -365,9 +365,41 @@ Z error current by device
    to 15.7 uA (nfet) at tt, and the X bottom pfet kept 0.167 V against a
    Vdsat of 0.128 V at ff_hot. Its gate area on gate_p and gate_n took
    the buffer's margin at ff_hot from 48.4 to 37.7 deg and ugf_bp from
-   4.14 to 3.61 MHz (stability bench, extracted). None was kept. The row
-   needs about a third less variance from the output devices, and their
-   gate area is what the buffer's margin cannot spare. This is open.
+   4.14 to 3.61 MHz (stability bench, extracted). None of these was
+   kept. The row needs about a third less variance from the output
+   devices, and their gate area costs the buffer's margin.
+
+   The cell now has output devices of twice the area (xpox and xpoz
+   198/2.2, xnox and xnoz 90.5/2.83, xpabr 21.3/2.2 and xnabr 10/2.83),
+   with the regulators' current sources as before, and Miller capacitors
+   of 1.0 pF (22.4 um square) in place of 0.9 pF, which return the
+   buffer's margin that the larger gates take. On the extracted cell the
+   row reads 0.278 uA on its 30 samples at tt, and the copy of the
+   bench's operating point reads 0.275 uA on seeds 1 to 120 (blocks of
+   30 from 0.247 to 0.295 uA). The drawn cell grew from 44 660 to
+   45 309 um2. The stability bench reads as follows.
+
+   ==========  ==========  ==========  ===============  ============
+   corner      pm_buffer   ugf_buffer  pm_inst, sum,    ugf_bp, sum,
+               (deg)       (MHz)       bp, lp (deg)     lp (MHz)
+   ==========  ==========  ==========  ===============  ============
+   ff_hot      46.2        3.36        82.8, 65.8,      3.53, 3.64,
+                                       66.4, 65.6       4.24
+   tt          55.1        3.64        82.7, 66.3,      3.51, 3.57,
+                                       73.2, 66.1       4.36
+   ss_cold     56.1        3.89        86.8, 67.0,      3.57, 3.73,
+                                       76.8, 66.9       4.66
+   ==========  ==========  ==========  ===============  ============
+
+   The larger capacitors cost the rows that were already open. ugf_bp
+   fell from 4.14 MHz at ff_hot to 3.51 MHz at tt, and at ss_cold
+   zx_magnitude rose from 2.96 to 3.54 % and zx_phase from 11.8 to
+   12.8 deg (2.20 % and 10.3 deg at tt). The cell bench reads x_rout
+   7.60 ohm at ff_hot and 3.11 ohm at tt, cell_current 77.9 uA at tt and
+   cell_offset 2.30 mV sigma of 30 samples at tt (2.27 mV at ff_hot).
+   The regulation loops keep 54.5 deg at ff_hot, Z reads 0.306 Mohm at
+   ff_hot, 1.62 V and 1.42 V, and gm_cm reads a gm spread of 12.6 %, a
+   k spread of 1.95 % and a k error of 0.41 % at ff_hot.
 
 Z output resistance near VDD
    At ff_hot, 1.62 V and Z at 1.42 V the Z bottom pfet (xpoz) carries

@@ -13,10 +13,10 @@ xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.4 ad=0.1218 as
 
 * class-ab references
 xnabp ab_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.05 l=1.56 ad=4.3645 as=4.3645 pd=30.68 ps=30.68  ; about 15 ua in the output pfets at tt, same l
+xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=21.3 l=2.2 ad=6.177 as=6.177 pd=43.18 ps=43.18  ; about 15 ua in the output pfets at tt, same l
 xpabd ab_p ab_p ab_pr VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; copy of the class-ab pfet
 xpabn ab_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.07 l=2 ad=2.0503 as=2.0503 pd=14.72 ps=14.72  ; about 15 ua in the output nfets at tt, same l
+xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2.83 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; about 15 ua in the output nfets at tt, same l
 xnabd ab_n ab_n ab_nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; copy of the class-ab nfet
 
 * steering threshold, one overdrive below a wide pfet gate-source drop from vdd
@@ -88,18 +88,18 @@ xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 * x output
 * keep the output cascodes at l = 2 or shorter. at l = 3 their source pole gave the
 * followers with R1 or R2 on x a second unity crossing near 30 mhz.
-xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=1.56 ad=40.6 as=40.6 pd=280.58 ps=280.58  ; 15 ua at rest, long for z matching
+xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=198 l=2.2 ad=57.42 as=57.42 pd=396.58 ps=396.58  ; 15 ua at rest, large area for the z error current
 xpoxc X xgate_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; regulated, wide for a low vsg at 47 ua
 xnoxc X xgate_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; regulated, as the pfet cascode
-xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; 15 ua at rest, long for z matching
+xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=90.5 l=2.83 ad=26.245 as=26.245 pd=181.58 ps=181.58  ; 15 ua at rest, large area for the z error current
 
 * z output, a copy of x at the same vds
 * the z cascodes are regulated so that each z bottom device sits at the vds of its x copy.
 * near a rail they leave saturation and act as pass devices, with the gate pulled to the far rail.
-xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=1.56 ad=40.6 as=40.6 pd=280.58 ps=280.58  ; exact copy of xpox
+xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=198 l=2.2 ad=57.42 as=57.42 pd=396.58 ps=396.58  ; exact copy of xpox
 xpozc Z zgate_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58  ; wide for a low drop as a pass device
 xnozc Z zgate_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; wide for a low drop as a pass device
-xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; exact copy of xnox
+xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=90.5 l=2.83 ad=26.245 as=26.245 pd=181.58 ps=181.58  ; exact copy of xnox
 
 * z regulation, p side
 * common-gate pair: the diode follows z_src_p and the amplifier compares it with x_src_p.
@@ -141,8 +141,8 @@ xcxn xgate_n VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; about 0.1 pf, crossing fr
 * the zero resistors stay near 20 kohm. with 25 kohm the zero fell under the crossing while
 * the output nfet sank 35 ua at ss_cold, and the buffer's crossing doubled.
 * the bottom plates face the resistors to keep x light.
-xccp X comp_p sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2  ; 0.9 pf, buffer margin at ff_hot with out 0.6 v above vref
+xccp X comp_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  ; 1.0 pf, buffer margin at ff_hot with out 0.6 v above vref and the larger output gates
 xrzp comp_p gate_p VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; about 20 kohm, zero near the 2 pf load pole
-xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2  ; as xccp
+xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  ; as xccp
 xrzn comp_n gate_n VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; as xrzp
 .ends ddcc
