@@ -401,6 +401,11 @@ Z error current by device
    ff_hot, 1.62 V and 1.42 V, and gm_cm reads a gm spread of 12.6 %, a
    k spread of 1.95 % and a k error of 0.41 % at ff_hot.
 
+   Capacitors of 1.1 pF (23.5 um square) gave the buffer 50.7 deg at
+   ff_hot, but ugf_bp fell to 3.27 MHz there, and at ss_cold zx_magnitude
+   rose to 4.15 % and zx_phase to 13.8 deg. They were not kept, because
+   1.0 pF already meets the margin and the Z transfer rows are open.
+
 Z output resistance near VDD
    At ff_hot, 1.62 V and Z at 1.42 V the Z bottom pfet (xpoz) carries
    39 uA at 0.168 V against a Vdsat of 0.174 V, which leaves it 13.5 kohm
