@@ -42,16 +42,18 @@ SPARE = ".param " + " ".join(f"model_spare{n}=0" for n in range(100))
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|unable to open|"
                    r"undefined parameter|too (few|many) parameters for subcircuit|no such vector|doAnalyses")
 
-DECK = """model bench: channel blocks at {corner}
-
-.include {header}
+INCLUDES = """.include {header}
 .include {netlist}
 .include {root}/netlist/inst_amp.spice
 .include {root}/netlist/biquad.spice
 .include {root}/netlist/buffer.spice
 .include {root}/netlist/channel.spice
 .include {root}/bench/fixture.spice
+"""
 
+DECK = """model bench: channel blocks at {corner}
+
+""" + INCLUDES + """
 vdd VDD 0 {{vdd}}
 xref VREF 0 vref_source
 xib IBIAS VDD ibias_source
@@ -127,14 +129,7 @@ quit 0
 
 TONE_DECK = """model bench: channel tones at {corner}
 
-.include {header}
-.include {netlist}
-.include {root}/netlist/inst_amp.spice
-.include {root}/netlist/biquad.spice
-.include {root}/netlist/buffer.spice
-.include {root}/netlist/channel.spice
-.include {root}/bench/fixture.spice
-
+""" + INCLUDES + """
 .param level = 0
 .param ramp = 1
 
