@@ -43,9 +43,12 @@ fs, -40 C      **16.1**       **2.83**        0.12
 fs, 85 C       **50.8**       **14.2**        **0.97**
 =============  =============  ==============  ==============
 
-Three crossings miss a row and are listed in signoff/pending. The buffer,
+Four crossings miss a row and are listed in signoff/pending. The buffer,
 which missed its margin here with 0.8 pF Miller capacitors (42.9 deg on
-the schematic), keeps 47.4 deg with 0.9 pF. At ff, 85 C and 1.62 V with high
+the schematic), keeps 47.4 deg with 0.9 pF. With the later cell (1.0 pF and
+output devices of twice the area, for the Z error current) the stability
+bench alone was run again there and gave 44.6 deg, so that crossing is
+open again. At ff, 85 C and 1.62 V with high
 R and C, k moves by 2.006 % over common mode against 2 %. The worst
 is fast pfets with slow nfets at 85 C, where the total input gm leaves a
 dead zone of half its mid-rail value: the steering threshold, one
