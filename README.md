@@ -1,6 +1,6 @@
 # bhinna-conveyor
 
-Bhinna-conveyor is a SKY130 analog front end for a bridge-sensor readout chip, such as a pressure or strain interface. A differential difference current conveyor (DDCC) instrumentation stage amplifies the bridge signal by 10 V/V, a three-conveyor biquad low-pass filters it at 100 kHz with Q = 0.707, and a conveyor buffer drives the chip's ADC. All five conveyors are copies of one transistor-level cell with complementary, constant-gm input pairs and class-AB X and Z stages. The channel runs from 1.62 to 1.98 V over -40 to 85 C. It uses no clock, and the bias current (10 uA) and the mid-rail reference (VREF) come from outside.
+Bhinna-conveyor is a SKY130 analog front end for a bridge-sensor readout chip, such as a pressure or strain interface. A differential difference current conveyor (DDCC) instrumentation stage amplifies the bridge signal by 10 V/V, a three-conveyor biquad low-pass filters it at 100 kHz with Q = 0.707, and a conveyor buffer drives the chip's ADC. All five conveyors are copies of one transistor-level cell with complementary, constant-gm input pairs and class-AB X and Z stages. The channel runs from 1.62 to 1.98 V over -40 to 85 C. It uses no clock, and the bias current (10 uA) and the mid-rail reference (VREF) come from outside. The channel has no logic, so it has no logic bench, no OpenROAD flow and no logic fault.
 
 ```
  bridge   INP ─┐  ┌──────────┐  vf  ┌───────────────────────┐  LP  ┌────────┐ OUT
@@ -11,100 +11,140 @@ Bhinna-conveyor is a SKY130 analog front end for a bridge-sensor readout chip, s
  IBIAS 10 uA ─► bias ──┴── IB, 5 uA each ───────┴───────────────────────┘
 ```
 
-The design is described in doc/architecture.rst, its review in doc/design_review.rst, the failures met while designing it in doc/design_notes.rst, and the runs at the crossings of the specification's ranges in doc/crossings.rst.
+The channel's datasheet is doc/datasheet.rst. The design is described in doc/architecture.rst, its review in doc/design_review.rst, the failures met while designing it in doc/design_notes.rst, and the runs at the crossings of the specification's ranges in doc/crossings.rst.
 
 ## Status
 
-The conveyor is drawn in Magic and its own configuration, signoff/ddcc.toml, ends `SIGNOFF PASS`: zero DRC errors, an LVS match, and no dead zone of the extracted cell's input gm at any corner. The channel, signoff/channel.toml, simulates that extraction in all five conveyor instances (the bias block is not drawn and keeps its schematic), and ends `SIGNOFF OPEN`. Gain, flatness, offset, CMRR, filter Q, power, function, start-up and the instrumentation, sum, bp and lp phase margins are met at every corner. Open are THD at 1.62 V (at 10 kHz, at 50 kHz and over mismatch), the buffer's phase margin at ff_hot (42.6 deg, where the extracted routing took 2.7 deg), the Z/X transfer and follower bandwidth rows that the Miller current sets, X output resistance at ff_hot, the cell offset and offset-step rows, the noise stretch row, the crossings at skewed process, and the datasheet, which is not built. Each stands in signoff/pending with its best figure and reason, and the attempts made on each are in doc/design_notes.rst.
+The conveyor is drawn in Magic, and its own configuration, signoff/ddcc.toml, ends `SIGNOFF PASS`: zero DRC errors, an LVS match, and no dead zone of the extracted cell's input gm at any corner. The channel, signoff/channel.toml, simulates that extraction in all five conveyor instances (the bias block is not drawn and keeps its schematic) and ends `SIGNOFF OPEN`.
+
+Met at every corner they run at, in the run named under Results: gain, gain flatness, offset, CMRR, filter Q, idle power, the function of the whole channel from power-up, start-up, the phase margins of all five loops, the model's agreement with the transistors, and of the project's own rows the cell's gm and k over common mode, the Z/X ratio at 1 kHz, the Z error current, the X drive, the cell's supply current and the regulators' loops.
+
+Open, each with its best figure and reason in signoff/pending and its attempts in doc/design_notes.rst:
+
+- THD at 1.62 V, at 10 kHz (-49.3 dB at ff_hot against -60), at 50 kHz and over mismatch. At the positive peak the Z pass device leaves saturation, and over mismatch the folding nodes' error currents turn into second harmonic; three attempts each are recorded.
+- The Z/X transfer to 300 kHz and the followers' unity-gain bandwidth. Z copies the current of the Miller capacitors on X, and the 1.0 pF that the buffer's margin needs sets the bandwidth near 3.5 MHz against 10 MHz.
+- X output resistance at ff_hot (7.60 ohm against 5), Z output resistance at 1.62 V, the cell offset (2.30 mV against 1.3) and the follower offset step (6.31 mV against 0.3), which without trim would need several hundred times the input devices' area.
+- The noise stretch row (61.7 nV/rtHz against 40).
+- The cell area (45 300 um2 against the architecture's 0.02 mm2 budget), the Miller current that leaves through X, and the runs at the crossings of the specification's ranges that miss a row (doc/crossings.rst).
 
 ## Results
 
-Every figure below is from one `signoff run signoff/channel.toml` with the extracted conveyor in every instance and the bias block's schematic, made on 24 December 2026 at commit ce9ef15. The later reordering of the routing tracks moved each inner net's capacitance by at most 35 fF, and a shortened stability deck at the buffer's worst point read 42.3 deg on it against 42.6 deg. Mismatch rows are 30 fixed-seed samples at tt (10 for the distortion row).
+<!-- results: generated by doc/datasheet.py -->
+Generated by doc/datasheet.py from signoff run signoff/channel.toml at commit b7548e4 on 24 December 2026, with the conveyor extracted in every
+instance and the other blocks' schematics; the rows model_agreement and thd_vs_amplitude come
+from the real-number model with parameters fitted to those netlists. Min and max are over the
+three corners, or over the samples of a mismatch row, typ is the tt value (the median sample of
+a mismatch row), and the conditions of each row are in the datasheet.
 
-| row | limit | best | worst | status |
-|---|---|---|---|---|
-| gain at 1 kHz (V/V) | 9.8 to 10.2 | 10.011 | 9.950 (ff_hot) | met |
-| gain flatness over common mode (%) | at most 4 | 0.46 | 1.95 (ff_hot) | met |
-| offset, sigma of 30 samples at tt (mV) | at most 3 | 2.59 | 2.76 (common mode 1.7 V) | met |
-| CMRR at 1 kHz, worst of 30 samples at tt (dB) | at least 60 | | 66.6 | met |
-| THD at 1.2 Vpp, 10 kHz, 1.62 V (dB) | at most -60 | -63.3 | -50.3 (ff_hot) | missed |
-| filter Q | 0.672 to 0.742 | | 0.696 (ss_cold) to 0.714 | met |
-| idle power at tt (mW) | at most 1.0 | | 0.715 | met |
-| input noise at 10 kHz at tt (nV/rtHz), stretch | at most 40 | | 62.6 | missed |
-| 10 kHz swing at -60 dB THD, model, stretch (Vpp) | | 1.480 (ff_hot) | 1.226 (ss_cold) | printed |
-| function, channel from power-up, 1 kHz (V/V) | 9.8 to 10.2 | 10.013 | 9.953 (ff_hot) | met |
-| phase margin, instrumentation (deg) | at least 45 | 85.8 | 81.4 (ff_hot) | met |
-| phase margin, sum follower (deg) | at least 45 | 66.8 | 63.8 (ff_hot) | met |
-| phase margin, bp follower (deg) | at least 45 | 72.2 | 58.9 (ff_hot) | met |
-| phase margin, lp follower (deg) | at least 45 | 66.8 | 65.8 (ff_hot) | met |
-| phase margin, buffer (deg) | at least 45 | 54.0 | 42.6 (ff_hot) | missed |
-| start-up settling (us) | at most 100 | 1.7 | 10.5 (ss_cold) | met |
-| model -3 dB frequency against transistors (%) | at most 3 | 0.041 (ss_cold) | 0.495 (ff_hot) | met |
+| row | limit | min | typ | max | unit | status |
+|---|---|---|---|---|---|---|
+| gain | min 9.800, max 10.20 | 9.952 | 9.984 | 10.01 | V/V | met |
+| gain_flatness | max 4.000 | 0.456 | 1.068 | 1.948 | % | met |
+| offset | max 3.000 | 2.233 |  | 2.441 | mV | met |
+| cmrr | min 60.00 | 70.95 | 81.73 | 101.5 | dB | met |
+| thd | max -60.00 | -62.95 | -54.91 | -49.30 | dB | missed |
+| filter_q | min 0.672, max 0.742 | 0.696 | 0.711 | 0.721 |  | met |
+| power | max 1.000 | 0.72 | 0.72 | 0.72 | mW | met |
+| noise | max 40.00 | 61.66 | 61.66 | 61.66 | nV/rtHz | missed (stretch) |
+| thd_vs_amplitude |  | 0.512 | 0.813 | 1.264 | V | measured (stretch) |
+| function_typical | min 9.800, max 10.20 | 9.985 | 9.985 | 9.985 | V/V | met |
+| function | min 9.800, max 10.20 | 9.954 | 9.985 | 10.01 | V/V | met |
+| pm_inst | min 45.00 | 82.66 | 82.66 | 86.78 | deg | met |
+| pm_sum | min 45.00 | 65.81 | 66.28 | 66.95 | deg | met |
+| pm_bp | min 45.00 | 66.38 | 73.20 | 76.79 | deg | met |
+| pm_lp | min 45.00 | 65.60 | 66.14 | 66.86 | deg | met |
+| pm_buffer | min 45.00 | 46.21 | 55.12 | 56.12 | deg | met |
+| startup | max 100.0 | 1.827 | 6.699 | 10.86 | us | met |
+| model_agreement | max 3.000 | 0.136 | 0.667 | 1.166 | % | met |
 
-The two model rows are from `signoff sim signoff/channel.toml model` at each corner at commit a871197, which was made after the whole run and changed no circuit. The run's summary gives each row's worst and best corner, not each corner. The project's own rows, in the same form:
+The project's own rows, from the architecture's cell requirements and budgets:
 
-| row | limit | best | worst | status |
-|---|---|---|---|---|
-| cell total gm over common mode (%) | at most 15 | 10.6 | 12.6 (ff_hot) | met |
-| cell k over common mode (%) | at most 2 | 0.46 | 1.95 (ff_hot) | met |
-| cell k at mid-rail (%) | at most 0.5 | 0.10 | 0.42 (ff_hot) | met |
-| Z/X ratio at 1 kHz (%) | at most 0.5 | 0.041 | 0.065 (ss_cold) | met |
-| Z/X magnitude to 300 kHz (%) | at most 0.3 | 0.91 | 2.47 (ss_cold) | missed |
-| Z/X phase to 300 kHz (deg) | at most 0.5 | 6.89 | 10.78 (ss_cold) | missed |
-| Z error current, sigma of 30 samples at tt (uA) | at most 0.35 | | 0.280 | met |
-| X output resistance (ohm) | at most 5 | 2.03 | 7.56 (ff_hot) | missed |
-| X drive (uA) | at least 50 | 495 | 405 (ss_cold) | met |
-| cell supply current at tt (uA) | at most 90 | | 77.4 | met |
-| cell offset, sigma of 30 samples at tt (mV) | at most 1.3 | | 2.45 | missed |
-| follower offset step, three sigma of 30 samples at tt (mV) | at most 0.3 | | 9.41 | missed |
-| THD at 50 kHz, 120 mVpp input, 1.62 V (dB) | at most -60 | -54.1 | -43.2 (ff_hot) | missed |
-| THD at 1.62 V, worst of 10 mismatch samples at tt (dB) | at most -60 | -52.6 | -37.0 | missed |
-| unity-gain frequency, bp follower (MHz) | at least 10 | 4.73 | 4.59 (ff_hot) | missed |
-| unity-gain frequency, sum follower (MHz) | at least 10 | 5.05 | 4.76 (ff_hot) | missed |
-| unity-gain frequency, lp follower (MHz) | at least 10 | 6.01 | 5.53 (ff_hot) | missed |
-| margin of a 100 ohm VREF source (deg) | at least 45 | 92.9 | 92.6 (ss_cold) | met |
-| cell total gm, extracted cell alone (signoff/ddcc.toml) | at most 15 | 10.6 | 12.6 | met |
+| row | limit | min | typ | max | unit | status |
+|---|---|---|---|---|---|---|
+| gm_spread | max 15.00 | 10.64 | 10.64 | 12.60 | % | met |
+| k_spread | max 2.000 | 0.457 | 1.069 | 1.948 | % | met |
+| k_mid | max 0.5 | 0.106 | 0.129 | 0.413 | % | met |
+| zx_ratio | max 0.5 | 0.0487 | 0.0622 | 0.0774 | % | met |
+| zx_magnitude | max 0.3 | 1.358 | 2.203 | 3.543 | % | missed |
+| zx_phase | max 0.5 | 8.271 | 10.30 | 12.84 | deg | missed |
+| z_error_current | max 0.35 | 0.278 |  | 0.278 | uA | met |
+| x_output_resistance | max 5.000 | 2.273 | 3.114 | 7.597 | ohm | missed |
+| x_drive | min 50.00 | 404.9 | 449.8 | 494.7 | uA | met |
+| cell_current | max 90.00 | 77.92 | 77.92 | 77.92 | uA | met |
+| cell_offset | max 1.300 | 2.297 |  | 2.297 | mV | missed |
+| offset_step | max 0.3 | -6.312 |  | 5.926 | mV | missed |
+| regulator_loops | min 45.00 | 52.05 | 54.23 | 54.49 | deg | met |
+| z_output_resistance | min 50.00 | 0.306 | 0.744 | 2.147 | Mohm | missed |
+| thd_50k | max -60.00 | -54.10 | -46.74 | -40.50 | dB | missed |
+| thd_mismatch | max -60.00 | -54.54 | -48.64 | -40.47 | dB | missed |
+| ugf_bp | min 10.00 | 3.507 | 3.507 | 3.569 | MHz | missed |
+| ugf_sum | min 10.00 | 3.572 | 3.572 | 3.733 | MHz | missed |
+| ugf_lp | min 10.00 | 4.244 | 4.359 | 4.660 | MHz | missed |
+| pm_vref | min 45.00 | 92.55 | 92.67 | 92.83 | deg | met |
+<!-- end of results -->
 
-The conveyor schematic with estimated wire loads gave 45.3 deg of buffer margin at ff_hot, 1.82 mV of cell offset and -43.2 dB of THD over mismatch; on the extraction the mismatch draws fall on devices in another order, and a 30-sample sigma varies by about 13 %.
+The filter's f0 follows the untrimmed spread of the res_high_po resistors and MiM capacitors, which the specification leaves open; Q is the row it judges. f0 and Q are fitted to the poles of LP/vf by the filter bench of the run named above; the -3 dB frequency of OUT is from the response bench (`make datasheet`) on the same netlists, extracted conveyor.
+
+| corner | f0 (kHz) | Q | OUT -3 dB (kHz) |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 99.3 | 0.711 | 99.2 |
+| ss_cold, 1.62 V, -40 C, R and C high | 80.8 | 0.696 | 79.4 |
+| ff_hot, 1.98 V, 85 C, R and C low | 125.6 | 0.721 | 126.5 |
+
+![gain against frequency](doc/gain_response.png)
 
 ![conveyor layout](doc/ddcc_layout.png)
 
-The drawn conveyor (above, from `make plot`) measures 44 500 um2 in signoff/ddcc.toml, twice the area budget of the architecture.
+The drawn conveyor measures 45 300 um2 (`make layout`, signoff/ddcc.toml), 2.3 times the architecture's budget of 0.02 mm2; its devices take about 7 600 um2 of it (6 570 um2 of gate and resistor, 1 050 um2 of Miller capacitor), and the rest is the matched rows' dummies, the wells of each half pair and the routing channels.
 
-## Interface
+## Pins
 
-| pin | function |
-|---|---|
-| INP, INN | bridge outputs, common mode 0.1 V to VDD - 0.1 V |
-| VREF | mid-rail reference input, VDD/2, from a resistive source of 0 to 100 Ω |
-| IBIAS | 10 uA bias current into the pin |
-| OUT | filtered output, 2 pF ∥ 20 kΩ to VREF at most |
-| LP, BP | low-pass and band-pass nodes of the biquad |
-| VDD, VSS | supply, 1.62 to 1.98 V |
+| pin | direction | range |
+|---|---|---|
+| INP, INN | input | common mode 0.1 V to VDD - 0.1 V; differential +/- 60 mV for the full 1.2 Vpp output at 1.62 V |
+| VREF | input | VDD/2 from a source of 0 to 100 Ω, which also takes the signal currents that return to it |
+| IBIAS | input | 10 uA into the pin; the pin sits at 1.02 to 1.26 V (ff_hot to ss_cold), so the source needs 0.36 V of compliance below VDD |
+| OUT | output | VREF +/- 0.6 V at 1.62 V, into at most 2 pF ∥ 20 kΩ to VREF |
+| LP, BP | output | nodes of the 60 pF integrating capacitors, for test only: at most 1 pF of probe and no resistive load, which were not simulated |
+| VDD, VSS | supply | 1.62 to 1.98 V |
 
 The ADC must convert OUT against the channel's VREF pin. The signal currents of the gain and filter resistors, the ADC load and two Z outputs return to VREF, so with a 100 Ω reference source the pin moves by about 2 % of OUT, and a converter that uses its own mid-rail sees a gain about 2 % high. Such a converter needs a VREF source below 5 Ω.
 
 ## Set-up
 
-The project needs ngspice, Icarus Verilog, Magic, Netgen, the SKY130 PDK under `PDK_ROOT` (sky130A), Python 3 and the sign-off command `signoff`, which judges the design against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the list in signoff/pending.
+The project needs ngspice, Icarus Verilog, Magic, Netgen, the SKY130 PDK (sky130A) in the folder that `PDK_ROOT` names, Python 3 and the sign-off command `signoff`, which judges the design against the locked limits. It was run with ngspice 45, Icarus Verilog 13.0, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 (the layout picture only) and signoff 1.6c. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the list in signoff/pending.
+
+On a fresh machine, with the kit and `signoff` in place:
 
 ```
-export PDK_ROOT=/opt/pdk
-make test
+export PDK_ROOT=<folder that holds sky130A>
+.ci/run
 ```
 
-`make test` (which .ci/run calls) draws the conveyor from layout/ddcc.tcl (`make layout`), runs the tests of the benches' measurements and then `signoff run` on every configuration in signoff/, and prints the open items. `make channel` runs the main job, the whole channel from power-up at the typical corner. `make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner. `make crossings` runs each block's shortest bench at the crossing corners, outside CI. `make model` runs the channel's real-number model alone in Icarus Verilog with its typical parameters.
+.ci/run installs make and any missing simulator from the distribution, then calls `make test`. That draws the conveyor from layout/ddcc.tcl (`make layout`), runs the tests of the benches' measurements, runs `signoff run` on every configuration in signoff/, and prints the open items.
 
-One whole run of .ci/run in a fresh clone with the extracted conveyor took 24 min 39 s of wall time on this project's 8-core machine, part of it shared with other simulations, most of it in the stability bench, the mismatch runs and the distortion transients. The figure is a benchmark, not a timed test.
+| command | what it does |
+|---|---|
+| `make channel` | the main job: the whole channel from power-up at tt (`CORNER=ss_cold` or `ff_hot` for the others), ending in one line with the gain and whether its row is met |
+| `make sim BENCH=stability CORNER=ff_hot` | one bench at one corner; stability also prints each loop's margin at each DC point |
+| `make sim` | lists the benches and corners that `make sim` accepts |
+| `make model` | the real-number model alone in Icarus Verilog, with its typical parameters |
+| `make crossings` | each block's shortest bench at the crossing corners, outside CI |
+| `make datasheet RUN="..."` | the datasheet's tables and curves from the last sign-off run in build/signoff/channel, outside CI |
+| `make plot` | the layout picture |
+
+`make sim` accepts the benches gain, flatness, offset, cmrr, thd, filter, power, noise, stability, startup, channel, gm_cm, ztransfer, cell, offset_step, regulators and model at the corners tt, ss_cold and ff_hot.
+
+CI_TIME
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | netlist/ | the cell (ddcc), the bias block and the block levels, hand-written SPICE |
-| bench/ | the ngspice testbenches, one per figure group, their shared sources, and the model's command bench |
+| bench/ | the ngspice testbenches, one per figure group, their shared sources, the model's command bench and the datasheet's curves |
 | model/ | the channel's real-number SystemVerilog model, its testbench and its typical parameters |
 | layout/ | the conveyor's Magic Tcl layout script and the script that draws its picture |
 | signoff/ | the sign-off configurations of the channel and of the drawn conveyor, the locked limits and the pending list |
-| tests/ | tests of the benches' measurements, stand-in circuits and recorded cases |
-| doc/ | architecture, design review, design notes, crossing runs and the layout picture |
+| tests/ | tests of the benches' measurements, stand-in circuits, planted faults and recorded cases |
+| doc/ | datasheet and its generator, architecture, design review, design notes, crossing runs and the plots |
