@@ -47,8 +47,11 @@ Four crossings miss a row and are listed in signoff/pending. The buffer,
 which missed its margin here with 0.8 pF Miller capacitors (42.9 deg on
 the schematic), keeps 47.4 deg with 0.9 pF. With the later cell (1.0 pF and
 output devices of twice the area, for the Z error current) the stability
-bench alone was run again there and gave 44.6 deg, so that crossing is
-open again. At ff, 85 C and 1.62 V with high
+bench alone was run again there (``signoff sim bench/crossings.toml
+stability --corner ss_cold_rc_low`` at commit 2bb5f51, extracted conveyor)
+and gave 44.57 deg, so that crossing is open again. The same run read
+pm_inst 84.0, pm_sum 66.5, pm_bp 68.3, pm_lp 65.6 and pm_vref 92.9 deg,
+and ugf_bp 3.83, ugf_sum 3.94 and ugf_lp 4.78 MHz. At ff, 85 C and 1.62 V with high
 R and C, k moves by 2.006 % over common mode against 2 %. The worst
 is fast pfets with slow nfets at 85 C, where the total input gm leaves a
 dead zone of half its mid-rail value: the steering threshold, one

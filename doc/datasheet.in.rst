@@ -60,8 +60,10 @@ VSS     supply     ground
 The ADC must convert OUT against the channel's own VREF pin. The signal
 currents of R_X, R_Z, the damping resistor, the ADC load and two Z outputs
 return into VREF, so with a 100 ohm source the pin moves by about 2 % of
-OUT. A converter that uses a mid-rail of its own sees a gain about 2 %
-high, and then needs a VREF source below 5 ohm.
+OUT (schematic, an earlier cell; see the channel section of the design
+notes). A converter that uses a mid-rail of its own sees a gain about 2 %
+high, and then needs a VREF source below 5 ohm, which scales that error
+to about 0.1 % (estimate, not simulated).
 
 LP and BP are the nodes of the integrating capacitors. A load there adds to
 C1 or C2 (60 pF each) and to the damping, so 1 pF of probe capacitance moves

@@ -65,7 +65,7 @@ Ringing of the first cut at 30 to 50 MHz
    cascode capacitors, the folding node and the output gate back to X had a
    pole below its own crossover. The cascode capacitors were replaced by
    Miller capacitors from X through a res_high_po resistor to each output
-   gate (0.8 pF and about 20 kohm in the end). Z still copies their
+   gate (0.8 pF and about 20 kohm then, 1.0 pF now). Z still copies their
    current, which sets the Z/X magnitude and phase rows. This is open.
 
 Buffer margin collapsed at +/- 0.6 V
@@ -143,8 +143,9 @@ Smaller Miller capacitors
    With 0.5 pF the buffer's margin fell to 22 to 29 deg, and without them
    the bp, lp and buffer loops were unstable. Any capacitor between X and
    a node outside the X network adds its current to X and not to Z, so
-   the Z/X transfer rows and the follower bandwidth rows stay open with
-   0.8 pF.
+   the Z/X transfer rows and the follower bandwidth rows stayed open with
+   0.8 pF, and stay open with the present 1.0 pF (see Z error current
+   by device).
 
 P tails at 22 mV of margin at ss_cold
    The tail cascode bias put 0.18 V on the cascodes and 0.10 V on the

@@ -19,13 +19,13 @@ The conveyor is drawn in Magic, and its own configuration, signoff/ddcc.toml, en
 
 Met at every corner they run at, in the run named under Results: gain, gain flatness, offset, CMRR, filter Q, idle power, the function of the whole channel from power-up, start-up, the phase margins of all five loops, the model's agreement with the transistors, and of the project's own rows the cell's gm and k over common mode, the Z/X ratio at 1 kHz, the Z error current, the X drive, the cell's supply current and the regulators' loops.
 
-Open, each with its best figure and reason in signoff/pending and its attempts in doc/design_notes.rst:
+Open, each with its best figure and reason in signoff/pending and its attempts in doc/design_notes.rst (figures from the run named under Results, extracted conveyor, unless the item says otherwise):
 
 - THD at 1.62 V, at 10 kHz (-49.3 dB at ff_hot against -60), at 50 kHz and over mismatch. At the positive peak the Z pass device leaves saturation, and over mismatch the folding nodes' error currents turn into second harmonic; three attempts each are recorded.
 - The Z/X transfer to 300 kHz and the followers' unity-gain bandwidth. Z copies the current of the Miller capacitors on X, and the 1.0 pF that the buffer's margin needs sets the bandwidth near 3.5 MHz against 10 MHz.
 - X output resistance at ff_hot (7.60 ohm against 5), Z output resistance at 1.62 V, the cell offset (2.30 mV against 1.3) and the follower offset step (6.31 mV against 0.3), which without trim would need several hundred times the input devices' area.
 - The noise stretch row (61.7 nV/rtHz against 40).
-- The cell area (45 300 um2 against the architecture's 0.02 mm2 budget), the Miller current that leaves through X, and the runs at the crossings of the specification's ranges that miss a row (doc/crossings.rst).
+- The cell area (45 300 um2 against the architecture's 0.02 mm2 budget, from `make layout`), the Miller current that leaves through X, and the runs at the crossings of the specification's ranges that miss a row (doc/crossings.rst).
 
 ## Results
 
@@ -95,7 +95,7 @@ The filter's f0 follows the untrimmed spread of the res_high_po resistors and Mi
 
 ![conveyor layout](doc/ddcc_layout.png)
 
-The drawn conveyor measures 45 300 um2 (`make layout`, signoff/ddcc.toml), 2.3 times the architecture's budget of 0.02 mm2; its devices take about 7 600 um2 of it (6 570 um2 of gate and resistor, 1 050 um2 of Miller capacitor), and the rest is the matched rows' dummies, the wells of each half pair and the routing channels.
+The drawn conveyor measures 45 300 um2 (`make layout`, signoff/ddcc.toml, 45 309 um2 in the CI run at commit e0cfdfd), 2.3 times the architecture's budget of 0.02 mm2; its devices take about 7 600 um2 of it by the schematic's sizes (6 570 um2 of gate and resistor, 1 050 um2 of MiM capacitor: the two Miller capacitors and the X regulator's), and the rest is the matched rows' dummies, the wells of each half pair and the routing channels.
 
 ## Pins
 
@@ -103,12 +103,12 @@ The drawn conveyor measures 45 300 um2 (`make layout`, signoff/ddcc.toml), 2.3 t
 |---|---|---|
 | INP, INN | input | common mode 0.1 V to VDD - 0.1 V; differential +/- 60 mV for the full 1.2 Vpp output at 1.62 V |
 | VREF | input | VDD/2 from a source of 0 to 100 Ω, which also takes the signal currents that return to it |
-| IBIAS | input | 10 uA into the pin; the pin sits at 1.02 to 1.26 V (ff_hot to ss_cold), so the source needs 0.36 V of compliance below VDD |
+| IBIAS | input | 10 uA into the pin; the pin sits at 1.02 to 1.26 V (ff_hot to ss_cold; response bench of `make datasheet`, bias schematic), so the source needs 0.36 V of compliance below VDD |
 | OUT | output | VREF +/- 0.6 V at 1.62 V, into at most 2 pF ∥ 20 kΩ to VREF |
 | LP, BP | output | nodes of the 60 pF integrating capacitors, for test only: at most 1 pF of probe and no resistive load, which were not simulated |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
-The ADC must convert OUT against the channel's VREF pin. The signal currents of the gain and filter resistors, the ADC load and two Z outputs return to VREF, so with a 100 Ω reference source the pin moves by about 2 % of OUT, and a converter that uses its own mid-rail sees a gain about 2 % high. Such a converter needs a VREF source below 5 Ω.
+The ADC must convert OUT against the channel's VREF pin. The signal currents of the gain and filter resistors, the ADC load and two Z outputs return to VREF, so with a 100 Ω reference source the pin moves by about 2 % of OUT (schematic, the channel section of the design notes), and a converter that uses its own mid-rail sees a gain about 2 % high. Such a converter needs a VREF source below 5 Ω, which scales that error to about 0.1 % (estimate, not simulated).
 
 ## Set-up
 
