@@ -495,9 +495,13 @@ Failed integration windows
 Loop gain at the feedback pin
    A probe at a follower's feedback pin also sees the filter's own loop,
    and a probe at the instrumentation XF sees the path back through VREF's
-   100 ohm. The loop gain then has two unity crossings. The stability bench
-   takes the highest-frequency crossing, which must be falling, and fails
-   if another crossing lies within a decade below it.
+   100 ohm. The loop gain then has two unity crossings, near 63 kHz and
+   near 6 MHz in the sum and lp loops. The first bench took only the
+   highest-frequency crossing. It now judges every unity crossing by its
+   angle from -1, takes phase lag past -180 deg above unity gain as
+   conditional stability, asserts negative feedback at the lowest
+   frequency, and holds VREF at AC ground (see Stability break at XF with
+   a 100 ohm VREF).
 
 ``alter`` on a source named by a variable
    ``alter @vp_$loop[acmag]`` is read as list indexing and does nothing.
