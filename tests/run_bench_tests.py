@@ -34,11 +34,12 @@ MODEL_FILES = ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", 
 SPARE = ".param " + " ".join(f"signoff_spare{n}=0" for n in range(100))
 
 LOOPS = ("inst", "sum", "bp", "lp", "buffer")
+STAGES = [f"{stage}_{figure}_db" for stage in ("x", "vf", "lp", "copy") for figure in ("thd", "hd2", "hd3")]
 FIGURES = {
     "gain": ["gain"], "flatness": ["deviation_pct"], "filter": ["q", "f0_khz"],
     "power": ["power_mw", "power_tone_mw"], "startup": ["settle_us", "settle_fast_us", "settle_slow_us"],
     "channel": ["gain"], "noise": ["noise_nv"], "offset": ["offset_mv"],
-    "cmrr": ["cmrr_db"], "thd": ["thd_db", "hd2_db", "hd3_db", "out_vpp"],
+    "cmrr": ["cmrr_db"], "thd": ["thd_db", "hd2_db", "hd3_db", "out_vpp", *STAGES],
     "stability": [f"pm_{loop}" for loop in LOOPS] + [f"ugf_{loop}_mhz" for loop in LOOPS] + ["pm_vref"],
     "gm_cm": ["gm_spread_pct", "k_spread_pct", "k_mid_error_pct"],
     "ztransfer": ["zx_ratio_error_pct", "zx_mag_error_pct", "zx_phase_deg", "zerr_ua"],
@@ -125,6 +126,49 @@ def bend(freq, b2, b3):
     third = abs(b3) * a ** 3 / 4
     db = lambda x: 20 * math.log10(x) if x else -400
     return db(math.hypot(second, third) / first), db(second / first), db(third / first), 2 * a + 2 * b3 * a ** 3
+
+
+def spectrum(samples):
+    """Bins 0 to N - 1 of the DFT of one period of N samples."""
+    count = len(samples)
+    return [sum(value * cmath.exp(-2j * math.pi * k * n / count) for n, value in enumerate(samples)) / count
+            for k in range(count)]
+
+
+def lowpass(samples, freq, pole):
+    """One period of samples in the steady state of a first-order low-pass."""
+    count = len(samples)
+    bins = [value / (1 + 1j * (k if k <= count // 2 else k - count) * freq / pole)
+            for k, value in enumerate(spectrum(samples))]
+    return [sum(value * cmath.exp(2j * math.pi * k * n / count) for k, value in enumerate(bins)).real
+            for n in range(count)]
+
+
+def cubic(samples, b1, b2, b3):
+    return [b1 * value + b2 * value ** 2 + b3 * value ** 3 for value in samples]
+
+
+def stages(freq=10e3, x_gain=1, x2=0, x3=0, z_gain=10, z_pole=math.inf, z2=0, z3=0, lp2=0, lp3=0, out2=0, out3=0):
+    """THD, HD2 and HD3 of the staged channel at X, vf, LP and OUT, and of the Z copy's share: vf's harmonics less
+    X's carried at the vf/X gain of the fundamental, relative to vf's fundamental."""
+    # 256 points per period hold the 81st harmonic of the four cubics without aliasing
+    points = 256
+    source = [0.06 * math.sin(2 * math.pi * n / points) for n in range(points)]
+    x = cubic(source, x_gain, x2, x3)
+    vf = cubic(lowpass(x, freq, z_pole), z_gain, z_gain * z2, z_gain * z3)
+    lp = cubic(lowpass(vf, freq, 100e3), 1, lp2, lp3)
+    out = cubic(lp, 1, out2, out3)
+
+    phasors = {name: spectrum(samples)[:10] for name, samples in (("x_", x), ("vf_", vf), ("lp_", lp), ("", out))}
+    gain = phasors["vf_"][1] / phasors["x_"][1]
+    phasors["copy_"] = [z - gain * xk for z, xk in zip(phasors["vf_"], phasors["x_"])]
+    expect = {}
+    for prefix, harmonics in phasors.items():
+        first = abs(phasors["vf_" if prefix == "copy_" else prefix][1])
+        expect[f"{prefix}thd_db"] = (20 * math.log10(math.hypot(*map(abs, harmonics[2:])) / first), 0.01)
+        expect[f"{prefix}hd2_db"] = (20 * math.log10(abs(harmonics[2]) / first), 0.01)
+        expect[f"{prefix}hd3_db"] = (20 * math.log10(abs(harmonics[3]) / first), 0.01)
+    return expect
 
 
 def unwrapped(values):
@@ -282,6 +326,9 @@ def regulators(**given):
     return result
 
 
+X_WORSE = {"x2": 0.1, "x3": 1, "z2": 0.03, "z3": -0.5, "out2": 0.005, "out3": 0.02}
+COPY_WORSE = {"x2": -0.03, "x3": 0.4, "z2": 0.1, "z3": -1.5, "lp2": 0.004, "lp3": -0.02}
+LAGGING_COPY = {"x2": 0.1, "x3": 1, "z_pole": 60e3}
 SOURCE_LIMITED = {"x_rout": 10, "x_source": "60u", "x_sink": "200u", "cell_iq": "70u"}
 SINK_LIMITED = {"x_rout": 10, "x_source": "200u", "x_sink": "60u", "cell_iq": "70u"}
 WORST_FIRST = {"p2_inst": 2e6, "alpha_inst": 0.5, "alpha_sum": -0.5, "alpha_bp": 0.5, "p2_lp": 1e6,
@@ -311,6 +358,7 @@ Z_CAPACITIVE = {"z_g1": 2.5e-9, "z_cap": 1e-12}
 
 def cases():
     linear, bent, lowpass = "linear_channel.spice", "bent_channel.spice", "lowpass_channel.spice"
+    staged = "staged_channel.spice"
     cell = "conveyor_cell.spice"
     follower = "follower_cell.spice"
     thd, hd2, hd3, _ = bend(10e3, 0.004, 0.01)
@@ -406,7 +454,7 @@ def cases():
               thd_db=(thd, 0.01), hd2_db=(hd2, 0.01), hd3_db=(hd3, 0.01)),
         known("thd", "square_law", bent, {"b2": 0.01}, hd2_db=(bend(10e3, 0.01, 0)[1], 0.01)),
         known("thd", "falling_cube", bent, {"b3": -0.004}, hd3_db=(bend(10e3, 0, -0.004)[2], 0.01)),
-        known("thd", "linear", linear, {}, thd_db=(-250, 150)),
+        known("thd", "linear", linear, {}, thd_db=(-250, 150), **{name: (-250, 150) for name in STAGES}),
         fails("thd", "half_swing", linear, {"g": 5}),
         fails("thd", "drifting", linear, {"drift": "10m"}),
         fails("thd", "five_periods", linear, {"stop": "{settle + 5/freq}"}),
@@ -417,6 +465,14 @@ def cases():
               out_vpp=(swing_bent, 1e-3)),
         known("thd", "linear_50k", linear, {"freq": "50k"}, out_vpp=(swing, 1e-3)),
         fails("thd", "half_swing_50k", linear, {"g": 5, "freq": "50k"}),
+
+        known("thd", "x_worse", staged, X_WORSE, **stages(**X_WORSE)),
+        known("thd", "copy_worse", staged, COPY_WORSE, **stages(**COPY_WORSE)),
+        known("thd", "copy_worse_50k", staged, COPY_WORSE | {"freq": "50k"}, **stages(50e3, **COPY_WORSE)),
+        known("thd", "lagging_copy", staged, LAGGING_COPY, **stages(**LAGGING_COPY)),
+        fails("thd", "x_at_half", staged, {"x_gain": 0.5, "z_gain": 20}),
+        fails("thd", "unnamed_x", "unnamed_x_channel.spice", {}),
+        fails("thd", "unnamed_vf", "unnamed_vf_channel.spice", {}),
 
         known("stability", "plain", "loops.spice", {}, **stability()),
         known("stability", "worst_first", "loops.spice", WORST_FIRST, **stability(**WORST_FIRST)),
