@@ -135,7 +135,7 @@ def spectrum(samples):
             for k in range(count)]
 
 
-def lowpass(samples, freq, pole):
+def through_pole(samples, freq, pole):
     """One period of samples in the steady state of a first-order low-pass."""
     count = len(samples)
     bins = [value / (1 + 1j * (k if k <= count // 2 else k - count) * freq / pole)
@@ -155,8 +155,8 @@ def stages(freq=10e3, x_gain=1, x2=0, x3=0, z_gain=10, z_pole=math.inf, z2=0, z3
     points = 256
     source = [0.06 * math.sin(2 * math.pi * n / points) for n in range(points)]
     x = cubic(source, x_gain, x2, x3)
-    vf = cubic(lowpass(x, freq, z_pole), z_gain, z_gain * z2, z_gain * z3)
-    lp = cubic(lowpass(vf, freq, 100e3), 1, lp2, lp3)
+    vf = cubic(through_pole(x, freq, z_pole), z_gain, z_gain * z2, z_gain * z3)
+    lp = cubic(through_pole(vf, freq, 100e3), 1, lp2, lp3)
     out = cubic(lp, 1, out2, out3)
 
     phasors = {name: spectrum(samples)[:10] for name, samples in (("x_", x), ("vf_", vf), ("lp_", lp), ("", out))}
