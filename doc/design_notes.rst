@@ -159,6 +159,40 @@ Load mismatch becomes second-harmonic distortion
    signal. 100 nA injected into fold_e gave -46.8 dB of HD2 at the
    instrumentation X, and the bottom mirror alone gives about 150 nA sigma.
 
+Distortion under mismatch
+   The ten samples of the thd_mismatch row (tt, 1.62 V) were split into
+   three causes on scratch copies of the thd bench at commit da31640, on
+   the extracted conveyor.
+
+   * Folding imbalance. 100 nA of I(fold_a) + I(fold_e) - I(fold_b) -
+     I(fold_f), injected, gave 4.3e-3 of HD2 at the instrumentation X.
+     Over the samples the imbalance is about 62 nA sigma, and the bottom
+     mirror is its largest term.
+   * The P/N ratio of the Z output copies. The P copy sets the gain of
+     the positive half-wave and the N copy that of the negative one, so
+     their mismatch is HD2 of the same order. 1 % more width on xpoz alone
+     gave about -57 dB of HD2 at vf.
+   * The followers. The filter added up to -52.2 dB of HD2 and the buffer
+     up to -54.3 dB, as the offset step across their input transition
+     predicts.
+
+   Twice the bias current into the instrumentation conveyor was worse,
+   because the class-AB rest current rose from 15 to 25.6 uA and Z lost
+   headroom. Folding devices of four times the area gained 1 to 2 dB. By
+   estimate, -60 dB on every sample needs 36 to 150 times the folding
+   devices' area and about 100 times the output devices'.
+
+   Only about half of the mirror's term was explained by its transistors'
+   thresholds, so its 4 kohm degeneration resistors were measured. On the
+   schematic cell at tt and 1.62 V (operating point of a scratch deck,
+   cell alone with 2 kohm on X), 1 % more body resistance in xrmire moved
+   the input-referred offset by 0.71 mV, and 1 mV on xnmire's gate by
+   1.42 mV. The kit's mismatch gives the resistor 0.47 % sigma (0.41 % in
+   the body and 5 % of the 221 ohm head), which is 0.35 mV, against
+   0.91 mV from the transistor's 0.64 mV of threshold sigma. The resistors
+   carry about 13 % of the mirror's variance, so wider resistors are not a
+   cheap gain, and none was made.
+
 Degenerated input pairs lost constant gm
    17 kohm of res_high_po in series with every input source linearised
    the pairs, but in the N/P transition two degenerated halves give more
@@ -298,6 +332,35 @@ Cell offset from the input pfets
    the N/P transition is set by the N and P input devices alone to about
    7.7 mV three sigma, and 0.3 mV would need about 670 times their area,
    so it needs a trim of one pair against the other.
+
+Offset step across the input transition
+   A follower's offset steps from the P pairs' offset to the N pairs' as
+   its input crosses the transition, and at 1.62 V every follower crosses
+   it twice in each 1.2 Vpp cycle. The transition cannot leave the swing,
+   because at ss_cold the P pairs lose their tail near 0.91 V and the N
+   pairs need about 0.69 V (see Transition pinned at VREF at ss_cold). The
+   step is the difference of two independent sums of threshold mismatch,
+   so it falls only as the root of the input devices' area. Three cells
+   were run through the offset_step bench with 30 samples at tt, each from
+   a scratch copy of the schematic (``signoff sim`` on a configuration in
+   build/ that points at the copy):
+
+   ===========================================  ===================
+   input devices                                step, 3 sigma (mV)
+   ===========================================  ===================
+   nfets 50/1, pfets 150/0.75 (the cell)        6.38
+   every input device at four times the area    3.56
+   (nfets 100/2, pfets 300/1.5)
+   pfets 450/1.5, nfets as the cell             4.68
+   ===========================================  ===================
+
+   The 0.3 mV of the cell requirement needs about 450 times the present
+   650 um2 of input gate, near 0.3 mm2 in each conveyor, whose gate
+   capacitance on Y2 (X of every follower) the loops cannot carry. The
+   specification rules out a trim, and chopping needs a clock, which the
+   channel does not use. The row is taken as out of reach for an
+   untrimmed class-AB conveyor with no clock, and stays printed with its
+   best figure.
 
 Input pfets in triode at fs_hot
    At fs, 85 C and 1.62 V the steering node does not move at 0.1 V common
