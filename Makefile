@@ -87,8 +87,10 @@ crossings:
 	signoff sim bench/crossings.toml thd --corner ss_hot_low_supply --samples 0 > build/crossings/thd.ss_hot_low_supply.log 2>&1 || status=1; \
 	grep -E '^(row|thd )' build/crossings/thd.ss_hot_low_supply.log || { echo "thd ss_hot_low_supply: no figures"; status=1; }; \
 	for corner in sf_cold sf_hot fs_cold fs_hot; do \
-	  signoff sim bench/crossings.toml gm_cm --corner $$corner > build/crossings/gm_cm.$$corner.log 2>&1 || status=1; \
-	  grep -E '^(row|gm_cm )' build/crossings/gm_cm.$$corner.log || { echo "gm_cm $$corner: no figures"; status=1; }; \
+	  for bench in gm_cm flatness; do \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep -E "^(row|$$bench )" build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no figures"; status=1; }; \
+	  done; \
 	done; \
 	exit $$status
 

@@ -204,12 +204,6 @@ Channel offset drawn again
    buffer margin of 43.8 deg at ff_hot, so they were not kept. The
    device behind seed 13 was not found, and the row is open.
 
-Steering lost at skewed process
-   In the crossing runs the cell's total gm moved by 50.8 % over common
-   mode with fast pfets and slow nfets at 85 C and 1.62 V (15.9 % at
-   -40 C), because the steering threshold follows a pfet gate-source drop
-   and not the N pairs' headroom. This is open, and the figures are on the crossing runs page.
-
 Transition pinned at VREF at ss_cold
    At ss_cold and 1.62 V the P pair runs out of tail headroom at about
    0.91 V and the N pair needs about 0.69 V, so the N/P transition cannot
@@ -299,14 +293,84 @@ Cell offset from the input pfets
    7.7 mV three sigma, and 0.3 mV would need about 670 times their area,
    so it needs a trim of one pair against the other.
 
-Input pfets in triode at fs_hot
-   At fs, 85 C and 1.62 V the steering node does not move at 0.1 V common
-   mode. Pair one's pfets are in triode there (fold_e 0.207 V, tail_p1
-   0.241 V), because the fs pfet threshold moves by 155 mV. Lower folding
-   nodes (xncn at l = 1.8, 1.4 and 1.0 um) brought the gm spread at fs_hot
-   to 42.7, 29.6 and 17.3 %, but took the bottom mirror out of saturation
-   at ff_hot (gm spread 17.0 to 44.3 %). No fixed folding-node level
-   serves both, so the cascode bias must follow the pfets. This is open.
+Folding nodes at skewed process
+   With fast pfets and slow nfets at 85 C and 1.62 V (fs_hot), pair one's
+   pfets were in triode at 0.1 V common mode (fold_e 0.207 V, tail_p1
+   0.241 V), and the cell's gm moved by 50.7 % and k by 14.1 % over common
+   mode. The bottom cascode gate came from one nfet diode, so fold_e rose
+   with slow nfets, while the room under the pfets shrinks with their
+   gate-source drop, which at 3.2 uA and 85 C is about 0.11 V at fs
+   against 0.17 V at ff. The gate is now the lower of two diode paths fed
+   by xpcn. The replica path (xncr over xpcr, an input pfet replica with
+   its gate at VSS) holds fold_e one pfet gate-source drop above VSS. xncr
+   runs at the density of xnce, so the nfet drops cancel and the replica
+   path does not move with the nfet corner. The long diode (xncn, l = 4 um)
+   sets the level where the pfet threshold is high. fold_e reads 0.179 V
+   at ff_hot, 0.180 V at ff, 85 C, 1.62 V, 0.162 V at fs_hot and 0.239 V
+   at tt (extracted cell, scratch copy of the gm_cm deck). Both paths share
+   the existing 1 uA unit, so the cell current stays at 77.9 uA. The drawn
+   cell grew from 45 309 to 46 407 um2.
+
+   The table gives each figure of the extracted cell before and after the
+   change (before / after), from ``signoff sim`` of the gm_cm and flatness
+   benches with ``--samples 0``, the skewed corners through the crossing
+   configuration.
+
+   ========  ===============  ===============  ================
+   corner    gm spread (%)    k spread (%)     flatness (%)
+   ========  ===============  ===============  ================
+   tt        10.64 / 7.60     1.07 / 1.04      1.07 / 1.04
+   ss_cold   11.23 / 10.11    0.46 / 0.33      0.46 / 0.33
+   ff_hot    12.60 / 12.48    1.95 / 1.92      1.95 / 1.92
+   sf_cold   13.92 / 10.92    0.69 / 0.50      0.69 / 0.50
+   sf_hot    6.65 / 9.91      1.15 / 1.18      1.14 / 1.18
+   fs_cold   16.11 / 13.70    2.83 / 3.25      2.83 / 3.25
+   fs_hot    50.66 / 27.03    14.13 / 6.28     14.13 / 6.28
+   ========  ===============  ===============  ================
+
+   fs_hot still misses gm spread, k spread and flatness, and no folding
+   node level meets them. With the gate held by an ideal source at fs_hot
+   (schematic) the best gm spread was 24.1 % (fold_e 0.156 V, k spread
+   5.46 %). Lower levels put the bottom mirror and its 45 mV degeneration
+   drop out of saturation and cut the P pairs' gm over the whole P region
+   (44 uA/V against 50), and higher ones leave pair one in triode at
+   0.1 V. With half the degeneration the best was 20.6 %. Pair one needs
+   more source voltage at 0.1 V common mode there, which the bias cannot
+   give.
+
+   fs_cold misses k spread. k rises towards 0.1 V common mode because
+   pair one's gm per unit current grows at low Vsd there (its AC drain
+   current rises from 32.1 to 32.8 uA/V between 0.81 V and 0.1 V). An
+   ideal gate source from 0.70 to 0.80 V (fold_e 0.116 to 0.200 V) gave
+   2.33 to 3.09 %, so the fold level does not set it.
+
+   At tt, ss_cold and ff_hot the other rows held on the extracted cell:
+   gain 9.951 to 10.012, offset 2.13 to 2.61 mV sigma of 30 samples at tt
+   (2.23 to 2.44 before, with other draws), buffer margin 46.2 deg at
+   ff_hot and 44.9 deg at ss, -40 C, 1.62 V with low R and C (44.6
+   before), and THD at 1.62 V -55.0 dB at tt and -49.3 dB at ff_hot. The X
+   output resistance at ff_hot read 7.64 ohm against 7.60 before.
+
+   The steering threshold was kept. With the new fold level the N/P
+   transition meets gm spread at every skewed corner (13.70 % at fs_cold),
+   and a threshold referred to the N pairs would also move the ss_cold
+   transition, which has about 0.1 V of room (Transition pinned at VREF at
+   ss_cold).
+
+   Attempts not kept, schematic unless noted, scratch copies of the
+   gm_cm deck:
+
+   - xncn alone at l = 1.8, 1.4, 1.0 and 0.8 um: gm spread at fs_hot
+     34.3, 22.7, 39.5 and 50.0 %. Shorter diodes had already taken the
+     bottom mirror out of saturation at ff_hot (gm spread 17.0 to 44.3 %).
+   - Replica path with xncr denser than xnce (w = 0.5 to 1.5 um): the nfet
+     overdrive difference grows with slow nfets, so fold_e at fs_hot fell
+     only 2 to 20 mV below ff_hot.
+   - Long diode at l = 2.4 or 3 um beside the replica path: the paths share
+     the current at ff_hot and pulled fold_e there to 0.153 to 0.169 V,
+     with no better figure at fs_hot (24.4 to 28.2 %).
+   - xpcr at w = 9 um: fold_e 0.176 V at ff_hot, and the extracted cell's X
+     output resistance there rose from 7.64 to 7.91 ohm (cell bench).
 
 Margin of the n-side X regulator
    On the extracted cell the n-side X regulator kept 46.1 deg at ff_hot,

@@ -5,7 +5,7 @@
 # segments of a resistor), dummy a shorted copy of its neighbour on the neighbour's body net,
 # and ( ) enclose devices that share an isolated p-well over deep n-well
 set rows {
-    {20 {xpref xpbn xpcp xpcn xpabr xpabd xpabn xpsw xppt xpct xpbw xprd xpra xprsd xprsa xpxs xpxb xpzd}}
+    {20 {xpref xpbn xpcp xpcn xpcr xpabr xpabd xpabn xpsw xppt xpct xpbw xprd xpra xprsd xprsa xpxs xpxb xpzd}}
     {20 {xptail1 xptail2 xptail1c xptail2c xptopa xptopb}}
     {20 {dummy xp1a:2 xp1b:2 xp1b:2 xp1a:2 dummy xpsteer dummy xp2a:2 xp2b:2 xp2b:2 xp2a:2 dummy}}
     {20 {xpfill xpfilla xpfillb xpca xpcb xpfs xpab xpxd xpxa}}
@@ -13,11 +13,11 @@ set rows {
     {20 {dummy xnox:2 xnoz:2 xnox:2 xnoz:2 dummy xnoxc xnozc xnce xncf xnmire xnmirf}}
     {20 {( dummy xn1a:2 xn1b:2 xn1b:2 xn1a:2 dummy ) ( dummy xn2a:2 xn2b:2 xn2b:2 xn2a:2 dummy )}}
     {20 {xnsteerc xnsteer xntail1 xntail1c xntail2 xntail2c xnsub2 xnsub2c xnfill xnfillc xnrd xnra xnrsd xnrsa xnxs xnxb xnzd}}
-    {20 {xnbn xncp xncn xnabp xnabr xnabd xnsw xnbw xnpt xnct xnxd xnxa xnfs xnab}}
+    {20 {xnbn xncp xncn xncr xnabp xnabr xnabd xnsw xnbw xnpt xnct xnxd xnxa xnfs xnab}}
     {0 {xrzp:4 xrzn:4 xrmire:2 xrmirf:2 xccp xccn xcxn}}
 }
 set ports {Y1 Y2 Y3 X XF Z IB VDD VSS}
-set quiet_nets {VDD VSS IB vbn bias_wide casc_p casc_n casc_tail casc_ptail ab_p ab_n ab_pr ab_nr switch steer steer_p}
+set quiet_nets {VDD VSS IB vbn bias_wide casc_p casc_n casc_r casc_tail casc_ptail ab_p ab_n ab_pr ab_nr switch steer steer_p}
 set device_gap 1.9
 set track_pitch 0.55
 set bus_pitch 0.7

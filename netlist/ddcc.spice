@@ -8,8 +8,15 @@ xnbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * folded cascode gate biases
 xncp casc_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
 xpcp casc_p casc_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; about 0.2 v across the top sources
+
+* bottom cascode gate, the lower of two diode paths
+* the replica path holds fold_e near one input pfet gate-source drop at 0 v common mode, so the
+* folding nodes follow the pfet threshold where it is low (ff and fs, hot). the long diode takes
+* over where the pfet threshold is high and keeps the bottom mirror in saturation there.
 xpcn casc_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 0.18 v across the bottom mirror and its resistors at ff_hot
+xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; ceiling, fold_e near 0.24 v at tt
+xncr casc_n casc_n casc_r VSS sky130_fd_pr__nfet_01v8_lvt w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38  ; density of xnce, so their gate-source drops cancel
+xpcr casc_r VSS VSS casc_r sky130_fd_pr__pfet_01v8_lvt w=8 l=0.75 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; input pfet replica, body on its source, denser for fold_e 0.18 v at ff_hot
 
 * class-ab references
 xnabp ab_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
