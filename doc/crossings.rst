@@ -59,3 +59,13 @@ overdrive below a wide pfet's gate-source drop, no longer tracks the N
 and P pairs' headroom when their thresholds move apart, and pair one's
 pfets sit in triode at 0.1 V common mode. These need the cell mended
 before the corners count as closed.
+
+The bottom cascode gate was then made to follow the input pfets (design
+notes, Folding nodes at skewed process), and ``make crossings`` runs the
+flatness bench at the four skewed corners as well. On that cell, at
+commit 27545f9 with the extracted conveyor, ``signoff sim
+bench/crossings.toml`` read a k spread of 1.98 % at ff, 85 C and 1.62 V
+with high R and C (gm_cm) and a buffer margin of 44.9 deg at ss, -40 C
+and 1.62 V with low R and C (stability). The sf corners and fs at -40 C
+meet the gm spread, and fs at 85 C still misses it. The figures of every
+skewed corner are in that design note.

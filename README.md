@@ -25,7 +25,7 @@ Open, each with its best figure and reason in signoff/pending and its attempts i
 - The Z/X transfer to 300 kHz and the followers' unity-gain bandwidth. Z copies the current of the Miller capacitors on X, and the 1.0 pF that the buffer's margin needs sets the bandwidth near 3.5 MHz against 10 MHz.
 - X output resistance at ff_hot (7.60 ohm against 5), Z output resistance at 1.62 V, the cell offset (2.30 mV against 1.3) and the follower offset step (6.31 mV against 0.3), which without trim would need several hundred times the input devices' area.
 - The noise stretch row (61.7 nV/rtHz against 40).
-- The cell area (45 300 um2 against the architecture's 0.02 mm2 budget, from `make layout`), the Miller current that leaves through X, and the runs at the crossings of the specification's ranges that miss a row (doc/crossings.rst).
+- The cell area (46 400 um2 against the architecture's 0.02 mm2 budget, from `make layout`), the Miller current that leaves through X, and the runs at the crossings of the specification's ranges that miss a row (doc/crossings.rst).
 
 ## Results
 
@@ -95,7 +95,7 @@ The filter's f0 follows the untrimmed spread of the res_high_po resistors and Mi
 
 ![conveyor layout](doc/ddcc_layout.png)
 
-The drawn conveyor measures 45 300 um2 (`make layout`, signoff/ddcc.toml, 45 309 um2 in the CI run at commit e0cfdfd), 2.3 times the architecture's budget of 0.02 mm2; its devices take about 7 600 um2 of it by the schematic's sizes (6 570 um2 of gate and resistor, 1 050 um2 of MiM capacitor: the two Miller capacitors and the X regulator's), and the rest is the matched rows' dummies, the wells of each half pair and the routing channels.
+The drawn conveyor measures 46 400 um2 (`make layout`, signoff/ddcc.toml at commit 27545f9, with the folding-node replica; 45 309 um2 before it, in the CI run at commit e0cfdfd), 2.3 times the architecture's budget of 0.02 mm2; its devices take about 7 600 um2 of it by the schematic's sizes (6 570 um2 of gate and resistor, 1 050 um2 of MiM capacitor: the two Miller capacitors and the X regulator's), and the rest is the matched rows' dummies, the wells of each half pair and the routing channels.
 
 ## Pins
 
