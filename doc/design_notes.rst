@@ -327,7 +327,6 @@ Cell offset from the input pfets
    7.7 mV three sigma, and 0.3 mV would need about 670 times their area,
    so it needs a trim of one pair against the other.
 
-<<<<<<< HEAD
 Offset step across the input transition
    A follower's offset steps from the P pairs' offset to the N pairs' as
    its input crosses the transition, and at 1.62 V every follower crosses
@@ -357,15 +356,6 @@ Offset step across the input transition
    untrimmed class-AB conveyor with no clock, and stays printed with its
    best figure.
 
-Input pfets in triode at fs_hot
-   At fs, 85 C and 1.62 V the steering node does not move at 0.1 V common
-   mode. Pair one's pfets are in triode there (fold_e 0.207 V, tail_p1
-   0.241 V), because the fs pfet threshold moves by 155 mV. Lower folding
-   nodes (xncn at l = 1.8, 1.4 and 1.0 um) brought the gm spread at fs_hot
-   to 42.7, 29.6 and 17.3 %, but took the bottom mirror out of saturation
-   at ff_hot (gm spread 17.0 to 44.3 %). No fixed folding-node level
-   serves both, so the cascode bias must follow the pfets. This is open.
-=======
 Folding nodes at skewed process
    With fast pfets and slow nfets at 85 C and 1.62 V (fs_hot), pair one's
    pfets were in triode at 0.1 V common mode (fold_e 0.207 V, tail_p1
@@ -444,7 +434,6 @@ Folding nodes at skewed process
      with no better figure at fs_hot (24.4 to 28.2 %).
    - xpcr at w = 9 um: fold_e 0.176 V at ff_hot, and the extracted cell's X
      output resistance there rose from 7.64 to 7.91 ohm (cell bench).
->>>>>>> wip-bias
 
 Margin of the n-side X regulator
    On the extracted cell the n-side X regulator kept 46.1 deg at ff_hot,
