@@ -13,10 +13,10 @@ xncn casc_n casc_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.4 ad=0.1218 as
 
 * class-ab references
 xnabp ab_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=21.3 l=2.2 ad=6.177 as=6.177 pd=43.18 ps=43.18  ; about 15 ua in the output pfets at tt, same l
+xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30.1 l=1.56 ad=8.729 as=8.729 pd=60.78 ps=60.78  ; about 15 ua in the output pfets at tt, same l
 xpabd ab_p ab_p ab_pr VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; copy of the class-ab pfet
 xpabn ab_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2.83 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; about 15 ua in the output nfets at tt, same l
+xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14.1 l=2 ad=4.089 as=4.089 pd=28.78 ps=28.78  ; about 15 ua in the output nfets at tt, same l
 xnabd ab_n ab_n ab_nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; copy of the class-ab nfet
 
 * steering threshold, one overdrive below a wide pfet gate-source drop from vdd
@@ -64,12 +64,12 @@ xp2a fold_f Y3 tail_p2 tail_p2 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 
 xp2b fold_e XF tail_p2 tail_p2 sky130_fd_pr__pfet_01v8_lvt w=150 l=0.75 ad=43.5 as=43.5 pd=300.6 ps=300.6  ; same as pair one, so that k is 1
 
 * folded cascode
-xptopa fold_a bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; 4 ua, the floating current, sets the folding node poles
-xptopb fold_b bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=144.6 ps=144.6  ; matches xptopa
+xptopa fold_a bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=164 l=8 ad=47.56 as=47.56 pd=328.58 ps=328.58  ; 4 ua, the floating current, long for loop gain at ff_hot
+xptopb fold_b bias_wide VDD VDD sky130_fd_pr__pfet_01v8_lvt w=164 l=8 ad=47.56 as=47.56 pd=328.58 ps=328.58  ; matches xptopa
 xpca float_top casc_p fold_a VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; long for loop gain, wide for headroom at ff_hot
 xpcb gate_p casc_p fold_b VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; matches xpca
-xnce mirror casc_n fold_e VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; long for loop gain
-xncf gate_n casc_n fold_f VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; matches xnce
+xnce mirror casc_n fold_e VSS sky130_fd_pr__nfet_01v8_lvt w=17.77 l=4 ad=5.1533 as=5.1533 pd=36.12 ps=36.12  ; narrower than xncf, levels fold_e with fold_f against the higher vds on its drain
+xncf gate_n casc_n fold_f VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58  ; long for loop gain
 xnmire fold_e mirror mir_e_s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; about 11 ua, small for a fast mirror pole
 xnmirf fold_f mirror mir_f_s VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58  ; matches xnmire
 
@@ -80,7 +80,7 @@ xrmire mir_e_s VSS VSS sky130_fd_pr__res_high_po w=1.41 l=17.34  ; about 4 kohm,
 xrmirf mir_f_s VSS VSS sky130_fd_pr__res_high_po w=1.41 l=17.34  ; matches xrmire
 
 * floating source and class-ab control
-xpfs mirror ab_p float_top VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; copy of the class-ab pair
+xpfs mirror ab_p float_top VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; twice xpab at twice its current, so that float_top sits at gate_p
 xnfs float_top ab_n mirror VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copy of the class-ab pair
 xpab gate_n ab_p gate_p VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; 2 ua at rest
 xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2 ua at rest
@@ -88,18 +88,18 @@ xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 * x output
 * keep the output cascodes at l = 2 or shorter. at l = 3 their source pole gave the
 * followers with R1 or R2 on x a second unity crossing near 30 mhz.
-xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=198 l=2.2 ad=57.42 as=57.42 pd=396.58 ps=396.58  ; 15 ua at rest, large area for the z error current
+xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=280 l=1.56 ad=81.2 as=81.2 pd=560.58 ps=560.58  ; 15 ua at rest, w/l 180 for a low vdsat at the 27 ua peak, area kept for the z error current
 xpoxc X xgate_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; regulated, wide for a low vsg at 47 ua
 xnoxc X xgate_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; regulated, as the pfet cascode
-xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=90.5 l=2.83 ad=26.245 as=26.245 pd=181.58 ps=181.58  ; 15 ua at rest, large area for the z error current
+xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58  ; 15 ua at rest, w/l 64 for a low vdsat at the peak, area kept for the z error current
 
 * z output, a copy of x at the same vds
 * the z cascodes are regulated so that each z bottom device sits at the vds of its x copy.
 * near a rail they leave saturation and act as pass devices, with the gate pulled to the far rail.
-xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=198 l=2.2 ad=57.42 as=57.42 pd=396.58 ps=396.58  ; exact copy of xpox
-xpozc Z zgate_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58  ; wide for a low drop as a pass device
-xnozc Z zgate_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; wide for a low drop as a pass device
-xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=90.5 l=2.83 ad=26.245 as=26.245 pd=181.58 ps=181.58  ; exact copy of xnox
+xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=280 l=1.56 ad=81.2 as=81.2 pd=560.58 ps=560.58  ; exact copy of xpox
+xpozc Z zgate_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=288 l=1 ad=83.52 as=83.52 pd=576.58 ps=576.58  ; wide for a low drop as a pass device, keeps gain at the peak
+xnozc Z zgate_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=1 ad=41.76 as=41.76 pd=288.58 ps=288.58  ; wide for a low drop as a pass device, keeps gain at the trough
+xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58  ; exact copy of xnox
 
 * z regulation, p side
 * common-gate pair: the diode follows z_src_p and the amplifier compares it with x_src_p.
@@ -120,7 +120,7 @@ xprsa zgate_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=
 * of the rail. the vsd is the gate-source difference of xpxa and xpxd at unequal current
 * densities, so it rises with temperature as the output devices' vdsat does.
 xpxd regx_p regx_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; sparse sense diode
-xpxa xgate_p regx_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; dense, sets vsd near 0.16 v at tt
+xpxa xgate_p regx_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; dense, sets vsd near 0.13 v at tt, 20 mv above the peak vdsat at ff_hot
 xnxs regx_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches xnrd
 xnxb xgate_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; about 2.5 ua
 xnzd z_src_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; takes from z what xpxd takes from x
@@ -141,8 +141,8 @@ xcxn xgate_n VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; about 0.1 pf, crossing fr
 * the zero resistors stay near 20 kohm. with 25 kohm the zero fell under the crossing while
 * the output nfet sank 35 ua at ss_cold, and the buffer's crossing doubled.
 * the bottom plates face the resistors to keep x light.
-xccp X comp_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  ; 1.0 pf, buffer margin at ff_hot with out 0.6 v above vref and the larger output gates
+xccp X comp_p sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5  ; 1.2 pf, buffer margin with out 0.6 v above vref at ss_cold_rc_low and ff_hot
 xrzp comp_p gate_p VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; about 20 kohm, zero near the 2 pf load pole
-xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  ; as xccp
+xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5  ; as xccp
 xrzn comp_n gate_n VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; as xrzp
 .ends ddcc

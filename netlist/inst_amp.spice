@@ -2,17 +2,17 @@
 xconv INP INN VREF X XF OUT IB VDD VSS ddcc
 
 * gain resistors, eleven equal units in one common-centroid array
-xrx X VREF VSS sky130_fd_pr__res_high_po w=5.73 l=34.05  ; R_X, one 2 kohm unit, 5.73 um wide for 0.15 % unit matching
-xrz1 OUT rz1 VSS sky130_fd_pr__res_high_po w=5.73 l=34.05  ; R_Z, ten units in series
-xrz2 rz1 rz2 VSS sky130_fd_pr__res_high_po w=5.73 l=34.05
-xrz3 rz2 rz3 VSS sky130_fd_pr__res_high_po w=5.73 l=34.05
-xrz4 rz3 rz4 VSS sky130_fd_pr__res_high_po w=5.73 l=34.05
-xrz5 rz4 rz5 VSS sky130_fd_pr__res_high_po w=5.73 l=34.05
-xrz6 rz5 rz6 VSS sky130_fd_pr__res_high_po w=5.73 l=34.05
-xrz7 rz6 rz7 VSS sky130_fd_pr__res_high_po w=5.73 l=34.05
-xrz8 rz7 rz8 VSS sky130_fd_pr__res_high_po w=5.73 l=34.05
-xrz9 rz8 rz9 VSS sky130_fd_pr__res_high_po w=5.73 l=34.05
-xrz10 rz9 VREF VSS sky130_fd_pr__res_high_po w=5.73 l=34.05
+xrx X VREF VSS sky130_fd_pr__res_high_po w=5.73 l=68.1  ; R_X, one 4 kohm unit, 5.73 um wide for 0.1 % unit matching, 15 ua at full swing
+xrz1 OUT rz1 VSS sky130_fd_pr__res_high_po w=5.73 l=68.1  ; R_Z, ten units in series
+xrz2 rz1 rz2 VSS sky130_fd_pr__res_high_po w=5.73 l=68.1
+xrz3 rz2 rz3 VSS sky130_fd_pr__res_high_po w=5.73 l=68.1
+xrz4 rz3 rz4 VSS sky130_fd_pr__res_high_po w=5.73 l=68.1
+xrz5 rz4 rz5 VSS sky130_fd_pr__res_high_po w=5.73 l=68.1
+xrz6 rz5 rz6 VSS sky130_fd_pr__res_high_po w=5.73 l=68.1
+xrz7 rz6 rz7 VSS sky130_fd_pr__res_high_po w=5.73 l=68.1
+xrz8 rz7 rz8 VSS sky130_fd_pr__res_high_po w=5.73 l=68.1
+xrz9 rz8 rz9 VSS sky130_fd_pr__res_high_po w=5.73 l=68.1
+xrz10 rz9 VREF VSS sky130_fd_pr__res_high_po w=5.73 l=68.1
 
 * wire loads
 cwx X VSS 15f
