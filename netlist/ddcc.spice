@@ -126,6 +126,8 @@ xnxb xgate_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=
 xnzd z_src_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; takes from z what xpxd takes from x
 
 * x regulation, n side
+* the n-side vds stays near 0.17 v. at 0.10 v the buffer kept 20 deg at ss_cold with out
+* 0.6 v below vref.
 xnxd regx_n regx_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; sparse sense diode
 xnxa xgate_n regx_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; dense, sets vds near 0.17 v at tt
 xpxs regx_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; matches xprsd
@@ -138,11 +140,11 @@ xcxn xgate_n VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; about 0.1 pf, crossing fr
 * compensation
 * miller caps from x straight to the output gates. the cascode nodes are not low enough in
 * impedance at these currents, and split compensation into them rang at 30 to 50 mhz.
-* the zero resistors stay near 20 kohm. with 25 kohm the zero fell under the crossing while
-* the output nfet sank 35 ua at ss_cold, and the buffer's crossing doubled.
+* the zero resistors sit near 17.5 kohm. with 1.2 pf and 20 kohm the zero fell under the
+* crossing at ss_cold while the output nfet sank 30 ua, and the buffer's crossing doubled.
 * the bottom plates face the resistors to keep x light.
 xccp X comp_p sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5  ; 1.2 pf, buffer margin with out 0.6 v above vref at ss_cold_rc_low and ff_hot
-xrzp comp_p gate_p VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; about 20 kohm, zero near the 2 pf load pole
+xrzp comp_p gate_p VSS sky130_fd_pr__res_high_po w=0.69 l=36  ; about 17.5 kohm, zero above the crossing at ss_cold with 1.2 pf
 xccn X comp_n sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5  ; as xccp
-xrzn comp_n gate_n VSS sky130_fd_pr__res_high_po w=0.69 l=41  ; as xrzp
+xrzn comp_n gate_n VSS sky130_fd_pr__res_high_po w=0.69 l=36  ; as xrzp
 .ends ddcc
