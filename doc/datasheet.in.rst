@@ -29,8 +29,8 @@ Block diagram
    IBIAS 10 uA -> bias -+------- IB, 5 uA each -+----------------------+
    VREF (VDD/2) -> every Y3, R_X, R_Z, the damping R1, R2, C1, C2 and the ADC load
 
-The instrumentation conveyor sets the bridge voltage across R_X (2 kohm)
-and copies its current into R_Z (20 kohm), so that vf - VREF is 10 times
+The instrumentation conveyor sets the bridge voltage across R_X (4 kohm)
+and copies its current into R_Z (40 kohm), so that vf - VREF is 10 times
 the bridge voltage. The biquad is built from three unity followers, two
 integrating capacitors (C1 at BP, C2 at LP, 60 pF each) and res_high_po
 resistors, with omega0 = 1/sqrt(C1 C2 R1 R2) and Q = sqrt(C1 R1 / C2 R2).

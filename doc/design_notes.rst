@@ -65,7 +65,7 @@ Ringing of the first cut at 30 to 50 MHz
    cascode capacitors, the folding node and the output gate back to X had a
    pole below its own crossover. The cascode capacitors were replaced by
    Miller capacitors from X through a res_high_po resistor to each output
-   gate (0.8 pF and about 20 kohm then, 1.0 pF now). Z still copies their
+   gate (0.8 pF and about 20 kohm then, 1.2 pF and 17.5 kohm now). Z still copies their
    current, which sets the Z/X magnitude and phase rows. This is open.
 
 Buffer margin collapsed at +/- 0.6 V
@@ -144,8 +144,8 @@ Smaller Miller capacitors
    the bp, lp and buffer loops were unstable. Any capacitor between X and
    a node outside the X network adds its current to X and not to Z, so
    the Z/X transfer rows and the follower bandwidth rows stayed open with
-   0.8 pF, and stay open with the present 1.0 pF (see Z error current
-   by device).
+   0.8 pF, and stay open with 1.0 pF and the present 1.2 pF (see Z error
+   current by device and Output stage for distortion at 1.62 V).
 
 P tails at 22 mV of margin at ss_cold
    The tail cascode bias put 0.18 V on the cascodes and 0.10 V on the
@@ -446,6 +446,151 @@ Z output resistance near VDD
    1.42 V and 100 Mohm at 1.12 V, with THD at -51.5 dB. None was kept.
    The row needs about twice the 0.2 V that the cell requirement leaves
    at the rail. This is open.
+
+Distortion at 1.62 V by stage
+   Scratch copies of the thd bench took the same Fourier sums at the
+   instrumentation X, at vf and at LP, over two periods after the 100 us
+   settling, with the extracted cell. The Z copy's share is vf's
+   harmonics less X's harmonics times the complex vf/X gain. On the cell
+   of Output stage for distortion at 1.62 V, before its zero resistors
+   were shortened, the figures in dB are these. The ff_hot row had
+   1.1 pF Miller capacitors.
+
+   ========  ======  =====  =====  =====  =====  ======
+   corner    R_X     OUT    X      vf     LP     Z copy
+   ========  ======  =====  =====  =====  =====  ======
+   ff_hot    4 kohm  -53.8  -64.3  -56.3  -53.5  -59.8
+   tt        3 kohm  -57.8  -66.5  -60.6  -57.3  -65.0
+   ss_cold   4 kohm  -58.8  -61.2  -60.0  -58.6  -67.7
+   ss_cold   3 kohm  -59.8  -61.7  -60.8  -59.6  -68.7
+   ss_cold   2 kohm  -61.7  -62.2  -62.1  -61.2  -69.3
+   ========  ======  =====  =====  =====  =====  ======
+
+   Three causes were found. First, X rested 0.31 mV below VREF at ff_hot.
+   xnce has its drain on the mirror node, about 125 mV above gate_n where
+   xncf has its drain, so drain-induced barrier lowering left fold_e
+   0.83 mV above fold_f, and the bottom mirror's 15 uS turned that into
+   about 12 nA. fold_a sat 6 mV above fold_b for the same reason at the P
+   cascodes, because float_top rested 30 mV above gate_p. The pairs turn
+   that rest offset into HD2 (see Load mismatch becomes second-harmonic
+   distortion). A 17 nA source into fold_e that nulled the offset took
+   X's HD2 at ff_hot from -61.2 to -65.6 dB.
+
+   Second, the Z copy loses accuracy at the rails, where the pass devices
+   are in triode and the Z regulation loops keep little gain. Its share
+   falls with the peak current and with more Vds across the pass device.
+   Ideal resistors in place of the res_high_po units changed nothing.
+
+   Third, the filter adds 2.6 to 3.4 dB between vf and LP, on the landed
+   cell as well (vf -58.6 dB and LP -56.0 dB at tt with R_X and R_Z
+   doubled). Its bp and sum followers carry little current, but their X
+   and the common mode of their first pair follow the signal over
+   +/- 0.6 V, which the output stage does not set.
+
+   At ss_cold X's own distortion rises with R_X (HD3 -68.9 dB at 2 kohm,
+   -63.7 dB at 4 kohm). At half the peak current the class-AB halves hand
+   over across a larger part of the swing, so a larger R_X trades ff_hot
+   against ss_cold.
+
+Output stage for distortion at 1.62 V
+   The instrumentation stage and the cell were changed as follows, so
+   that the output devices stay near weak inversion at the peak and the Z
+   pass devices keep more Vds there.
+
+   ===============  ============  ==============  ========================================
+   devices          before        now             reason
+   ===============  ============  ==============  ========================================
+   R_X, R_Z units   5.73/34.05    5.73/68.1       4 and 40 kohm, half the peak current
+   xpox, xpoz       198/2.2       280/1.56        twice the W/L on the same area, Vdsat
+                                                  0.115 V at the 27 uA peak at ff_hot
+   xnox, xnoz       90.5/2.83     128/2           twice the W/L on the same area
+   xpabr            21.3/2.2      30.1/1.56       rest current kept near 15 uA
+   xnabr            10/2.83       14.1/2          rest current kept near 15 uA
+   xpxa             3/1           5/1             X pfet Vsd 0.137 V at the ff_hot peak
+   xpozc, xnozc     192/1, 96/1   288/1, 144/1    lower drop as pass devices
+   xptopa, xptopb   72/4          164/8           loop gain at ff_hot
+   xnce, xncf       12/2          17.77/4, 18/4   loop gain, and fold_e level with fold_f
+   xpfs             16/0.5        32/0.5          float_top level with gate_p
+   xccp, xccn       1.0 pF        1.2 pF          buffer margin at ss_cold_rc_low
+   xrzp, xrzn       0.69/41       0.69/36         buffer margin at ss_cold
+   ===============  ============  ==============  ========================================
+
+   Without mismatch the cell bench's rest offset reads 0.024, -0.001 and
+   -0.003 mV at ff_hot, tt and ss_cold, where a copy of its operating
+   point at 1.62 V read -0.31, -0.13 and -0.06 mV on the landed cell. The
+   extracted channel reads as follows (signoff sim on the extraction, one
+   bench at a time, at commit a1b96ae; worst DC point for the loops).
+
+   ===================  ===================  =====================  ====================
+   row                  ff_hot               tt                     ss_cold
+   ===================  ===================  =====================  ====================
+   thd (dB)             -53.8 (-49.3)        -57.4 (-54.9)          -58.8 (-62.9)
+   thd_50k (dB)         -46.5 (-40.5)        -50.0 (-46.7)          -52.6 (-54.1)
+   pm_buffer (deg)      50.0 (46.2)          62.3 (55.1)            65.2 (56.1)
+   pm_bp (deg)          64.6 (66.4)          73.9 (73.2)            75.0 (76.8)
+   ugf_bp (MHz)         3.00 (3.53)          2.99 (3.51)            3.03 (3.57)
+   regulator_loops      51.6 (54.5)          50.8 (54.2)            47.4 (52.1)
+   (deg)
+   x_rout (ohm)         6.60 (7.60)          1.97 (3.11)            1.65 (2.27)
+   z_rout (Mohm)        0.890 (0.306)        1.945 (0.744)          4.52 (2.15)
+   gain (V/V)           9.973                9.994                  10.017
+   filter_q             0.720                0.710                  0.693
+   gain_flatness (%)    1.75                 1.03                   0.44
+   startup (us)         1.88                 8.27                   13.3
+   cell_current (uA)    89.7                 79.4 (77.9)            76.4
+   ===================  ===================  =====================  ====================
+
+   Figures in parentheses are the landed cell's. At ss_cold_rc_low the
+   buffer keeps 51.7 deg against 44.6 deg (signoff sim bench/crossings.toml
+   stability) and every other loop at least 64.7 deg. At tt the power
+   reads 0.733 mW, the Z error current 0.295 uA
+   sigma of 30 samples, the Z/X magnitude 2.89 % and the Z/X phase
+   12.0 deg (2.20 % and 10.3 deg before). X drive is at least 405 uA at
+   the three corners. The drawn cell ends SIGNOFF PASS in its own
+   configuration, with a gm spread of 13.2 % at ff_hot.
+
+   The cell measures 79 910 um2 against 45 309 um2, nearly all of it from
+   the top sources' row, which widens the cell from 153 to 263 um. At tt
+   the four nodes that set the buffer's margin gained device and wiring
+   capacitance as follows: fold_e 291 fF, fold_f 164 fF, gate_n -64 fF and
+   gate_p -169 fF (device and wiring together, of which the wiring adds
+   43, 42, 88 and 96 fF). The 1.2 pF capacitors and the shorter zero
+   resistors pay for that margin. They cost the open rows:
+   ugf_bp fell from 3.51 to 2.99 MHz at tt. By estimate the Z error
+   current's share of the input offset doubles with R_Z (0.295 uA sigma
+   across 40 kohm is 1.2 mV at the input, against 0.56 mV before), and so
+   does the input-referred noise of the Z output devices. The offset and
+   noise benches were not run on this cell. THD at ss_cold rose from -62.9 to
+   -58.8 dB, as explained in Distortion at 1.62 V by stage. The row is
+   still missed, by X's HD2 and the Z copy at ff_hot and by the filter's
+   followers. This is open.
+
+Lower X Vds targets on the N side
+   The n-side X Vds target at 0.10 V (xnxa 3/1 instead of 1/1) took the
+   Z copy's share at ff_hot from -59.8 to -61.9 dB and THD there from
+   -53.8 to -55.5 dB (scratch copies of the thd bench, 1.1 and 1.0 pF).
+   The thd bench read -55.5 dB at ff_hot on that cell, but the buffer
+   kept only 37.7 deg at ff_hot with OUT 0.6 V above VREF (stability
+   bench, extracted). With 1.2 pF it kept 48.0 deg at ff_hot and 40.6 deg
+   at ss_cold_rc_low with OUT 0.6 V below VREF, and with the 17.5 kohm
+   zero resistors 19.7 deg at ss_cold there. xnxa at 2/1 kept 44.6 deg at
+   ss_cold_rc_low, half the amplifier current (xpxb 2/2) 44.7 deg at
+   ff_hot, and a 0.16 pF xcxn 41.1 deg. The n-side target stays at
+   0.17 V at tt. These margins are from scratch copies of the stability
+   bench at the worst DC point.
+
+Output pfets of higher W/L squeeze the P cascodes
+   Output pfets at twice the W/L put gate_p 45 mV closer to VDD at
+   ff_hot. xpcb then sat at 0.116 V against a Vdsat of 0.109 V at rest
+   and 1.98 V, xpca was in triode, and X read 10.9 ohm at ff_hot without
+   the longer top sources (cell bench condition, scratch copy of the
+   extracted cell). Narrower P
+   cascodes moved the squeeze onto the top sources (40/2 and 28/2 read
+   7.8 and 9.9 ohm with the 164/8 top sources). A higher casc_p (xpcp at
+   2.2/2 and 3/2) read 6.31 and 6.56 ohm against 6.45 ohm and left THD at
+   ff_hot at -54.0 dB against -53.8 dB, so the bias was left alone. Output
+   pfets at 1.35 times the W/L (243/1.8) read 5.36 ohm with THD at
+   -53.7 dB. Neither was kept.
 
 Channel
 -------
