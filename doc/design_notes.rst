@@ -488,9 +488,9 @@ Distortion at 1.62 V by stage
    +/- 0.6 V, which the output stage does not set.
 
    At ss_cold X's own distortion rises with R_X (HD3 -68.9 dB at 2 kohm,
-   -63.7 dB at 4 kohm). At half the peak current the class-AB halves hand
-   over across a larger part of the swing, so a larger R_X trades ff_hot
-   against ss_cold.
+   -63.7 dB at 4 kohm), likely because the class-AB hand-over spans a
+   larger part of a smaller current swing. A larger R_X therefore trades
+   ff_hot against ss_cold.
 
 Output stage for distortion at 1.62 V
    The instrumentation stage and the cell were changed as follows, so
@@ -543,9 +543,9 @@ Output stage for distortion at 1.62 V
    Figures in parentheses are the landed cell's. At ss_cold_rc_low the
    buffer keeps 51.7 deg against 44.6 deg (signoff sim bench/crossings.toml
    stability) and every other loop at least 64.7 deg. At tt the power
-   reads 0.733 mW, the Z error current 0.295 uA
-   sigma of 30 samples, the Z/X magnitude 2.89 % and the Z/X phase
-   12.0 deg (2.20 % and 10.3 deg before). X drive is at least 405 uA at
+   reads 0.733 mW, the Z error current 0.295 uA sigma of 30 samples,
+   the Z/X magnitude 2.89 % and the Z/X phase 12.0 deg (2.20 % and
+   10.3 deg before). X drive is at least 405 uA at
    the three corners. The drawn cell ends SIGNOFF PASS in its own
    configuration, with a gm spread of 13.2 % at ff_hot.
 
@@ -555,12 +555,13 @@ Output stage for distortion at 1.62 V
    capacitance as follows: fold_e 291 fF, fold_f 164 fF, gate_n -64 fF and
    gate_p -169 fF (device and wiring together, of which the wiring adds
    43, 42, 88 and 96 fF). The 1.2 pF capacitors and the shorter zero
-   resistors pay for that margin. They cost the open rows:
-   ugf_bp fell from 3.51 to 2.99 MHz at tt. By estimate the Z error
+   resistors pay for that margin, at a cost to the open rows (ugf_bp
+   fell from 3.51 to 2.99 MHz at tt). By estimate the Z error
    current's share of the input offset doubles with R_Z (0.295 uA sigma
    across 40 kohm is 1.2 mV at the input, against 0.56 mV before), and so
-   does the input-referred noise of the Z output devices. The offset and
-   noise benches were not run on this cell. THD at ss_cold rose from -62.9 to
+   does the input-referred noise of the Z output devices. The noise bench
+   reads 66.6 nV/rtHz at tt against 61.7 nV/rtHz (a stretch row), and the
+   offset bench was not run on this cell. THD at ss_cold rose from -62.9 to
    -58.8 dB, as explained in Distortion at 1.62 V by stage. The row is
    still missed, by X's HD2 and the Z copy at ff_hot and by the filter's
    followers. This is open.
@@ -574,8 +575,8 @@ Lower X Vds targets on the N side
    bench, extracted). With 1.2 pF it kept 48.0 deg at ff_hot and 40.6 deg
    at ss_cold_rc_low with OUT 0.6 V below VREF, and with the 17.5 kohm
    zero resistors 19.7 deg at ss_cold there. xnxa at 2/1 kept 44.6 deg at
-   ss_cold_rc_low, half the amplifier current (xpxb 2/2) 44.7 deg at
-   ff_hot, and a 0.16 pF xcxn 41.1 deg. The n-side target stays at
+   ss_cold_rc_low, and with 1.0 pF half the amplifier current (xpxb 2/2)
+   kept 44.7 deg at ff_hot and a 0.16 pF xcxn 41.1 deg. The n-side target stays at
    0.17 V at tt. These margins are from scratch copies of the stability
    bench at the worst DC point.
 
@@ -584,8 +585,8 @@ Output pfets of higher W/L squeeze the P cascodes
    ff_hot. xpcb then sat at 0.116 V against a Vdsat of 0.109 V at rest
    and 1.98 V, xpca was in triode, and X read 10.9 ohm at ff_hot without
    the longer top sources (cell bench condition, scratch copy of the
-   extracted cell). Narrower P
-   cascodes moved the squeeze onto the top sources (40/2 and 28/2 read
+   extracted cell, on an earlier state of the cell). Narrower P cascodes
+   moved the squeeze onto the top sources (40/2 and 28/2 read
    7.8 and 9.9 ohm with the 164/8 top sources). A higher casc_p (xpcp at
    2.2/2 and 3/2) read 6.31 and 6.56 ohm against 6.45 ohm and left THD at
    ff_hot at -54.0 dB against -53.8 dB, so the bias was left alone. Output
