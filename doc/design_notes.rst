@@ -562,7 +562,10 @@ Output stage for distortion at 1.62 V
    does the input-referred noise of the Z output devices. The noise bench
    reads 66.6 nV/rtHz at tt against 61.7 nV/rtHz (a stretch row), and the
    offset bench was not run on this cell. THD at ss_cold rose from -62.9 to
-   -58.8 dB, as explained in Distortion at 1.62 V by stage. The row is
+   -58.8 dB, as explained in Distortion at 1.62 V by stage. With R_X and
+   R_Z at 1.5 times (3 and 30 kohm, units of 5.73/51.075) on the same cell
+   the thd bench reads -53.6, -57.8 and -59.8 dB at ff_hot, tt and
+   ss_cold, and -45.7, -50.1 and -53.0 dB at 50 kHz. The row is
    still missed, by X's HD2 and the Z copy at ff_hot and by the filter's
    followers. This is open.
 
