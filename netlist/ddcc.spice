@@ -20,10 +20,10 @@ xpcr casc_r VSS VSS casc_r sky130_fd_pr__pfet_01v8_lvt w=8 l=0.75 ad=2.32 as=2.3
 
 * class-ab references
 xnabp ab_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30.1 l=1.56 ad=8.729 as=8.729 pd=60.78 ps=60.78  ; about 15 ua in the output pfets at tt, same l
+xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36.9 l=1.91 ad=10.7 as=10.7 pd=74.38 ps=74.38  ; about 15 ua in the output pfets at tt, same l
 xpabd ab_p ab_p ab_pr VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; copy of the class-ab pfet
 xpabn ab_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14.1 l=2 ad=4.089 as=4.089 pd=28.78 ps=28.78  ; about 15 ua in the output nfets at tt, same l
+xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=17.3 l=2.45 ad=5.017 as=5.017 pd=35.18 ps=35.18  ; about 15 ua in the output nfets at tt, same l
 xnabd ab_n ab_n ab_nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; copy of the class-ab nfet
 
 * steering threshold, one overdrive below a wide pfet gate-source drop from vdd
@@ -95,18 +95,18 @@ xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 * x output
 * keep the output cascodes at l = 2 or shorter. at l = 3 their source pole gave the
 * followers with R1 or R2 on x a second unity crossing near 30 mhz.
-xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=280 l=1.56 ad=81.2 as=81.2 pd=560.58 ps=560.58  ; 15 ua at rest, w/l 180 for a low vdsat at the 27 ua peak, area kept for the z error current
+xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=343 l=1.91 ad=99.47 as=99.47 pd=686.58 ps=686.58  ; 15 ua at rest, w/l 180 for a low vdsat at the peak, 1.5 times the area for the z error current
 xpoxc X xgate_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; regulated, wide for a low vsg at 47 ua
 xnoxc X xgate_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; regulated, as the pfet cascode
-xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58  ; 15 ua at rest, w/l 64 for a low vdsat at the peak, area kept for the z error current
+xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=157 l=2.45 ad=45.53 as=45.53 pd=314.58 ps=314.58  ; 15 ua at rest, w/l 64 for a low vdsat at the peak, 1.5 times the area for the z error current
 
 * z output, a copy of x at the same vds
 * the z cascodes are regulated so that each z bottom device sits at the vds of its x copy.
 * near a rail they leave saturation and act as pass devices, with the gate pulled to the far rail.
-xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=280 l=1.56 ad=81.2 as=81.2 pd=560.58 ps=560.58  ; exact copy of xpox
+xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=343 l=1.91 ad=99.47 as=99.47 pd=686.58 ps=686.58  ; exact copy of xpox
 xpozc Z zgate_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=288 l=1 ad=83.52 as=83.52 pd=576.58 ps=576.58  ; wide for a low drop as a pass device, keeps gain at the peak
 xnozc Z zgate_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=1 ad=41.76 as=41.76 pd=288.58 ps=288.58  ; wide for a low drop as a pass device, keeps gain at the trough
-xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58  ; exact copy of xnox
+xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=157 l=2.45 ad=45.53 as=45.53 pd=314.58 ps=314.58  ; exact copy of xnox
 
 * z regulation, p side
 * common-gate pair: the diode follows z_src_p and the amplifier compares it with x_src_p.
