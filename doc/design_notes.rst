@@ -622,7 +622,9 @@ Distortion at 1.62 V by stage
 Output stage for distortion at 1.62 V
    The instrumentation stage and the cell were changed as follows, so
    that the output devices stay near weak inversion at the peak and the Z
-   pass devices keep more Vds there.
+   pass devices keep more Vds there. The output devices and the class-AB
+   references were later given 1.5 times this area at the same W/L (see
+   Output devices at 1.5 times the area).
 
    ===============  ============  ==============  ========================================
    devices          before        now             reason
@@ -707,6 +709,36 @@ Output stage for distortion at 1.62 V
    The figures of the cell as kept, merged with the folding-node replica
    (see Folding nodes at skewed process), are those of the README's
    sign-off run.
+
+Output devices at 1.5 times the area
+   The first whole channel run of the merged cell (signoff run at commit
+   6edf9f8) read 3.51 mV of offset at 0.1 V common mode against 3 mV and
+   a Z error current of 0.420 uA against 0.35 uA, both on their 30
+   samples at tt. 100-sample runs of the cell and ztransfer benches at tt
+   (``signoff sim`` with ``--samples 100``, extracted) split it:
+
+   ===========================================  ==============  ===========
+   cell                                         Z error (uA)    cell offset
+                                                                (mV)
+   ===========================================  ==============  ===========
+   folding-node replica, landed output stage    0.249           2.18
+   output stage for distortion alone            0.315           2.64
+   both, as merged                              0.342           2.59
+   both, output devices at the landed W/L       0.253 to 0.256  2.37 to 2.43
+   ===========================================  ==============  ===========
+
+   Twice the W/L on the same area raises the output devices' gm per
+   microampere, and with it their share of the Z error current. With the
+   landed W/L the thd bench read -51.5 dB at ff_hot, with the 164/8 top
+   sources or with 72/4 ones (-51.7 dB), so the W/L and not the top
+   sources carries the gain at ff_hot. The output devices now keep twice
+   the landed W/L on 1.5 times its area (xpox and xpoz 343/1.91, xnox and
+   xnoz 157/2.45, xpabr 36.9/1.91, xnabr 17.3/2.45). On 30 samples at tt
+   the Z error current reads 0.302 uA and the offset 2.09 to 2.82 mV, the
+   buffer keeps 46.4 deg at ff_hot, and the thd bench reads -53.1 dB at
+   ff_hot (scratch worktree, ``signoff sim``, extracted). The replica cell
+   with the landed output stage and R_X of 3 kohm read -51.1, -56.4 and
+   -61.2 dB at ff_hot, tt and ss_cold, with 2.13 to 2.71 mV of offset.
 
 Lower X Vds targets on the N side
    The n-side X Vds target at 0.10 V (xnxa 3/1 instead of 1/1) took the
