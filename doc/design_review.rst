@@ -396,3 +396,152 @@ marked extracted come from the sign-off run named in the README.
        at nine levels from 0.2 V to VDD - 0.2 V. It is 0.29 Mohm at
        1.42 V, ff_hot and 1.62 V, where the Z pass device is in triode.
      - zx rows, z_error_current row, z_output_resistance row, missed
+
+Review of the distortion work and the skewed-process bias
+---------------------------------------------------------
+
+Rows 38 to 47 are the cases found while closing distortion at 1.62 V and
+the skewed-process corners. Rows 48 to 52 are those of one reviewer who
+saw only the specification and the changed plan (folding-node replica,
+output stage for distortion, R_X and R_Z of 3 and 30 kohm) and worked
+each case with single-device runs of the kit's models and hand figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - 38
+     - At 1.62 V and ff_hot the instrumentation X's own distortion
+       (-54.9 dB) and the Z copy's share (-55.2 dB) are equal, and the
+       followers add 1.5 to 2 dB (schematic, scratch copies of the thd
+       bench).
+     - blocks thd
+     - The thd bench prints THD, HD2 and HD3 at X, vf and LP and the
+       Z copy's share. Output devices of twice the W/L, a lower X pfet
+       Vsd target, wider Z pass devices, levelled folding nodes and a
+       smaller signal current took ff_hot to about -53 dB. Still missed.
+     - thd row, the thd bench's stage figures, stand-in cases of the
+       bench tests
+   * - 39
+     - X's closed-loop output resistance (7.6 ohm at ff_hot) against R_X
+       sets X's own distortion. A rest offset of 0.31 mV from unequal
+       cascode drains at the folding nodes adds HD2.
+     - blocks thd
+     - Long top sources and N cascodes, xnce slightly narrower than xncf
+       and a wider xpfs level the folding nodes (rest offset 0.024 mV
+       at ff_hot). X output resistance 6.6 ohm at ff_hot, still missed.
+     - x_output_resistance row, thd row
+   * - 40
+     - Twice R_X and R_Z halves the peak current but doubles the Z
+       error current's share of the offset.
+     - blocks offset
+     - 1.5 times (3 and 30 kohm), which gave the same worst-corner THD
+       within 0.25 dB. Offset on 30 samples at tt is checked at three
+       common modes.
+     - offset row, noise stretch row
+   * - 41
+     - X cascodes that follow the Z bottom drains (reverse regulation)
+       leave the minority device's copy at up to 0.6 V of Vds
+       difference: -43 dB.
+     - likely miss, thd
+     - Not used.
+     - none, design notes only
+   * - 42
+     - At the positive peak the Z pass device is in deep triode and
+       its regulation loop opens. A lower X Vds target puts both bottom
+       devices in triode unless their Vdsat is low.
+     - blocks thd
+     - Output devices at twice the W/L (Vdsat 0.115 V at the ff_hot
+       peak) with the X pfet Vsd target at 0.137 V. The n-side target
+       was kept, because a lower one cost the buffer its margin.
+       Output devices at 1.5 times the area hold the Z error current.
+     - thd row, regulator_loops, pm_buffer and z_error_current rows
+   * - 43
+     - Mismatch turns folding-node error currents, the P/N ratio of the
+       Z copies and the followers' offset step into HD2 (-40.5 dB on
+       the worst of ten samples).
+     - blocks thd_mismatch
+     - The mirror's resistors carry only 13 % of its variance, so no
+       cheap gain was found. The row is out of reach for an untrimmed
+       class-AB conveyor with no clock, with three recorded attempts.
+     - thd_mismatch row, printed as out of reach
+   * - 44
+     - The follower offset step across the N/P transition is the
+       difference of two independent threshold sums and falls only as
+       the root of the input area (6.38, 3.56 and 4.68 mV in three
+       cells against 0.3 mV).
+     - blocks offset_step
+     - None within area and margin; a trim or chopping is ruled out.
+       Out of reach with three recorded attempts.
+     - offset_step row, printed as out of reach
+   * - 45
+     - With fast pfets and slow nfets at 85 C pair one's pfets are in
+       triode at 0.1 V common mode, and gain flatness reads 14.1 %.
+     - likely miss, gain_flatness at a crossing
+     - The bottom cascode gate is the lower of two diode paths, one a
+       replica of an input pfet. gm spread 27 %, k spread and flatness
+       6.3 % at fs, 85 C. Pair one and the degenerated mirror need more
+       room than the fs pfet's 0.11 V gate-source drop leaves, which a
+       bias cannot give. Open.
+     - make crossings (gm_cm and flatness at sf and fs at both ends of
+       the temperature range), pending crossing_fs_gm
+   * - 46
+     - A folding-node level that follows the pfets also moves at ff_hot,
+       where fold_e has about 0.167 to 0.19 V of window.
+     - blocks k_spread at ff_hot
+     - The replica path's pfet is denser than an input pfet, so fold_e
+       stays at 0.178 V at ff_hot and 0.179 V at ff, 85 C, 1.62 V
+       (operating point of the schematic cell). sf at -40 C and 85 C
+       are corners of the drawn cell's configuration; the fs corners
+       are not, because they fail.
+     - gm_no_dead_zone, k_spread and k_mid rows of the drawn cell at
+       tt, ss_cold, ff_hot, sf_cold and sf_hot
+   * - 47
+     - The crossing runs were made before the last changes to the cell.
+     - bench
+     - Rerun on the present cell.
+     - make crossings, the crossing runs page
+   * - 48
+     - Reviewer: a replica pfet of input-pair size at 1 uA leaves the
+       bottom mirror 55 mV at ff, 85 C and 9 mV at fs, 85 C.
+     - blocks gm spread
+     - The replica is an 8/0.75 pfet, denser than the input pfets, so
+       fold_e reads 0.178 V at ff_hot. At fs, 85 C the gm spread is
+       still missed, as row 45 says.
+     - gm_cm rows of both configurations, make crossings
+   * - 49
+     - Reviewer: 2 x 1.2 pF of Miller capacitance and about 2.5 pF of
+       gate load hold the followers' unity-gain frequency near 4 to
+       5.6 MHz against 10 MHz, and Q stays inside its window by a
+       cancellation of the copied Miller current against excess phase.
+     - likely miss
+     - Known and open (ugf rows near 3 MHz). Q is held by the filter_q
+       row at every corner.
+     - ugf_bp, ugf_sum, ugf_lp and filter_q rows
+   * - 50
+     - Reviewer: output pfets of twice the W/L lower gate_p by about
+       32 mV, which can put the top source and cascode in triode on the
+       sinking peaks at ff, 85 C.
+     - hidden
+     - The long top sources were added for it. The cell bench reads X's
+       output resistance at rest and at 50 uA sourced and sunk, 6.6 ohm
+       at ff_hot, still over 5 ohm.
+     - x_output_resistance row at 50 uA, thd row at ff_hot
+   * - 51
+     - Reviewer: the THD budget of -70 dB and -80 dB is 17 dB from the
+       recorded figures.
+     - blocks thd
+     - Budget set from the stage figures (X and Z copy -66 dB each,
+       filter -68 dB). The row is missed and listed.
+     - thd row and its stage figures
+   * - 52
+     - Reviewer: the offset and noise budgets still used 2 and
+       20 kohm.
+     - minor
+     - Budgets recomputed: 2.3 mV offset and 28.9 nV/rtHz.
+     - offset row, noise stretch row
