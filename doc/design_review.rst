@@ -484,8 +484,8 @@ each case with single-device runs of the kit's models and hand figures.
        triode at 0.1 V common mode, and gain flatness reads 14.1 %.
      - likely miss, gain_flatness at a crossing
      - The bottom cascode gate is the lower of two diode paths, one a
-       replica of an input pfet. gm spread 27 %, k spread and flatness
-       6.3 % at fs, 85 C. Pair one and the degenerated mirror need more
+       replica of an input pfet. gm spread 29 %, k spread 6.4 % and flatness
+       6.2 % at fs, 85 C. Pair one and the degenerated mirror need more
        room than the fs pfet's 0.11 V gate-source drop leaves, which a
        bias cannot give. Open.
      - make crossings (gm_cm and flatness at sf and fs at both ends of
