@@ -850,6 +850,26 @@ Q read at the -90 deg point
    ss_cold against 0.696 from the poles. Q and f0 now come from a pole fit
    with one zero in the numerator.
 
+Missing probe printed as zero
+   The first stage figures of the thd bench read the instrumentation X and
+   vf through ``xdut.x_inst`` and ``xdut.vf``. A stand-in channel without
+   those nets still ended with exit 0, because a missing vector fails only
+   the ``let`` that names it. The bench now fills a probe value from both
+   vectors and stops with an error while it is still zero, and a stand-in
+   without either net must fail (bench tests unnamed_x and unnamed_vf).
+
+Log of an exact zero
+   ngspice takes the log of zero as -inf without an error, so a harmonic
+   that is exactly zero would print -inf as a figure. The bench stops with
+   an error on any exactly zero level before it takes a log.
+
+Crossing runs sharing a run folder
+   ``signoff sim`` empties build/signoff/CONFIG.sim.BENCH before each run,
+   so two corners of one bench started in parallel clear each other's
+   folder. The parallel crossing runs of this page were stopped and
+   started again with ``--out`` and a folder of their own per bench and
+   corner. ``make crossings`` runs them one after another.
+
 Bias block
 ----------
 
@@ -988,3 +1008,10 @@ Stretch rows on the pending list
    The sign-off tool refuses a pending row under which nothing fails, and a
    missed stretch row only prints a note. The unmet stretch figures (noise
    and THD against amplitude) stand on the list under keys with no colon.
+
+Attempt records of an out-of-reach row
+   The first ``out_of_reach`` lists of the thd_mismatch and offset_step
+   rows held sentences, and the whole channel run at 6edf9f8 reported an
+   error for each, because the sign-off tool reads every entry as the path
+   of a record file. Each attempt now has a short record in doc/attempts,
+   and the lists name those files.

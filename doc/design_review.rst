@@ -405,6 +405,9 @@ the skewed-process corners. Rows 48 to 52 are those of one reviewer who
 saw only the specification and the changed plan (folding-node replica,
 output stage for distortion, R_X and R_Z of 3 and 30 kohm) and worked
 each case with single-device runs of the kit's models and hand figures.
+Figures are from the whole channel sign-off run at commit fb05c09 and
+``make crossings`` at the same commit, on the extracted conveyor, unless
+the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -424,17 +427,18 @@ each case with single-device runs of the kit's models and hand figures.
      - The thd bench prints THD, HD2 and HD3 at X, vf and LP and the
        Z copy's share. Output devices of twice the W/L, a lower X pfet
        Vsd target, wider Z pass devices, levelled folding nodes and a
-       smaller signal current took ff_hot to about -53 dB. Still missed.
+       smaller signal current took ff_hot to -53.1 dB. Still missed.
      - thd row, the thd bench's stage figures, stand-in cases of the
        bench tests
    * - 39
-     - X's closed-loop output resistance (7.6 ohm at ff_hot) against R_X
-       sets X's own distortion. A rest offset of 0.31 mV from unequal
-       cascode drains at the folding nodes adds HD2.
+     - X's closed-loop output resistance (7.6 ohm at ff_hot, sign-off run
+       at b7548e4) against R_X sets X's own distortion. A rest offset of
+       0.31 mV from unequal cascode drains at the folding nodes adds HD2
+       (operating point of a copy of the cell bench, extracted).
      - blocks thd
      - Long top sources and N cascodes, xnce slightly narrower than xncf
        and a wider xpfs level the folding nodes (rest offset 0.024 mV
-       at ff_hot). X output resistance 6.6 ohm at ff_hot, still missed.
+       at ff_hot, cell bench without mismatch at a1b96ae). X output resistance 6.6 ohm at ff_hot, still missed.
      - x_output_resistance row, thd row
    * - 40
      - Twice R_X and R_Z halves the peak current but doubles the Z
@@ -447,7 +451,8 @@ each case with single-device runs of the kit's models and hand figures.
    * - 41
      - X cascodes that follow the Z bottom drains (reverse regulation)
        leave the minority device's copy at up to 0.6 V of Vds
-       difference: -43 dB.
+       difference: -43 dB with ideal drive (schematic, scratch copy of
+       the thd bench at da31640).
      - likely miss, thd
      - Not used.
      - none, design notes only
@@ -464,9 +469,10 @@ each case with single-device runs of the kit's models and hand figures.
    * - 43
      - Mismatch turns folding-node error currents, the P/N ratio of the
        Z copies and the followers' offset step into HD2 (-40.5 dB on
-       the worst of ten samples).
+       the worst of ten samples, sign-off run at b7548e4).
      - blocks thd_mismatch
-     - The mirror's resistors carry only 13 % of its variance, so no
+     - The mirror's resistors carry only 13 % of its variance (schematic
+       operating point at tt and 1.62 V), so no
        cheap gain was found. The row is out of reach for an untrimmed
        class-AB conveyor with no clock, with three recorded attempts.
      - thd_mismatch row, printed as out of reach
@@ -474,14 +480,16 @@ each case with single-device runs of the kit's models and hand figures.
      - The follower offset step across the N/P transition is the
        difference of two independent threshold sums and falls only as
        the root of the input area (6.38, 3.56 and 4.68 mV in three
-       cells against 0.3 mV).
+       cells against 0.3 mV, schematic, offset_step bench with 30
+       samples).
      - blocks offset_step
      - None within area and margin; a trim or chopping is ruled out.
        Out of reach with three recorded attempts.
      - offset_step row, printed as out of reach
    * - 45
      - With fast pfets and slow nfets at 85 C pair one's pfets are in
-       triode at 0.1 V common mode, and gain flatness reads 14.1 %.
+       triode at 0.1 V common mode, and gain flatness reads 14.1 %
+       (crossing run of the flatness bench at da31640, extracted).
      - likely miss, gain_flatness at a crossing
      - The bottom cascode gate is the lower of two diode paths, one a
        replica of an input pfet. gm spread 29 %, k spread 6.4 % and flatness

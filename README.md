@@ -21,7 +21,7 @@ Met at every corner they run at, in the run named under Results: gain, gain flat
 
 Open, each with its best figure and reason in signoff/pending and its attempts in doc/design_notes.rst (figures from the run named under Results, extracted conveyor, unless the item says otherwise):
 
-- THD at 1.62 V at 10 kHz: -53.1 dB at ff_hot, -57.5 dB at tt and -59.8 dB at ss_cold against -60 (it was -49.3 dB at ff_hot before the output stage was changed). X's own second harmonic, the Z copy at the rail and the filter's followers add in phase; the thd bench prints each stage's share. THD at 50 kHz is open for the same causes.
+- THD at 1.62 V at 10 kHz: -53.1 dB at ff_hot, -57.5 dB at tt and -59.8 dB at ss_cold against -60 (it was -49.3 dB at ff_hot in the sign-off run at b7548e4, before the output stage was changed). X's own second harmonic, the Z copy at the rail and the filter's followers add in phase; the thd bench prints each stage's share. THD at 50 kHz is open for the same causes.
 - THD over mismatch and the follower offset step (8.2 mV against 0.3) are printed as out of reach for an untrimmed class-AB conveyor with no clock, each with three recorded attempts in doc/attempts.
 - The Z/X transfer to 300 kHz and the followers' unity-gain bandwidth. Z copies the current of the Miller capacitors on X, and the 1.2 pF that the buffer's margin needs sets the bandwidth near 3 MHz against 10 MHz.
 - X output resistance at ff_hot (6.59 ohm against 5), Z output resistance at 1.62 V near the rail, and the cell offset (2.54 mV against 1.3).
@@ -96,7 +96,7 @@ The filter's f0 follows the untrimmed spread of the res_high_po resistors and Mi
 
 ![conveyor layout](doc/ddcc_layout.png)
 
-The drawn conveyor measures 82 500 um2 (`signoff run signoff/ddcc.toml` at commit fb05c09), 4.1 times the architecture's budget of 0.02 mm2. It was 45 309 um2 before the output stage was changed for distortion at 1.62 V; the row of 164/8 um top sources widens the cell from 153 to 263 um, and the output devices now have 1.5 times their earlier area. The specification's THD row binds, and the area budget is the project's own, so the budget gave way and stays on the open list.
+The drawn conveyor measures 82 500 um2 (`signoff run signoff/ddcc.toml` at commit fb05c09), 4.1 times the architecture's budget of 0.02 mm2. It was 45 309 um2 (CI run at commit e0cfdfd) before the output stage was changed for distortion at 1.62 V; the row of 164/8 um top sources widens the cell from 153 to 263 um, and the output devices now have 1.5 times their earlier area. The specification's THD row binds, and the area budget is the project's own, so the budget gave way and stays on the open list.
 
 ## Pins
 
