@@ -767,6 +767,100 @@ Output pfets of higher W/L squeeze the P cascodes
    pfets at 1.35 times the W/L (243/1.8) read 5.36 ohm with THD at
    -53.7 dB. Neither was kept.
 
+Gate charge of the output devices sets X's HD2 at ff_hot
+   The instrumentation stage alone (a scratch deck of inst_amp and the
+   bias block with an ideal bridge at 1.62 V, schematic cell) read X's
+   HD2 at ff_hot as -59.9 dB at 10 kHz, -75.5 dB at 1 kHz and -77.4 dB at
+   100 Hz, so it grows with frequency. Miller capacitors of half the size
+   read -60.9 dB and almost none -61.9 dB. With R_X and R_Z ten times
+   larger (a tenth of the current) it read -89.6 dB. The input stage
+   must supply the charge that the output devices' gates take over the
+   swing, and that charge is not linear in the output current: the
+   inversion charge grows with the current and with the square of L. The
+   pfets' share and the nfets' share have opposite signs, and which one
+   is larger depends on the corner.
+
+   ================================  ===============================  =============
+   output devices (W/L um)            X HD2 at 10 kHz (dB),            Z error (uA)
+                                      ff_hot / tt / ss_cold
+   ================================  ===============================  =============
+   343/1.91 and 157/2.45 (landed)     -59.9 / -66.9 / -65.6            0.303
+   180/1 and 64/1                     -65.8 at ff_hot only             not run
+   90/0.5 and 32/0.5                  -70.0 at ff_hot only             not run
+   180/1 and 157/2.45                 -76.0 / -68.4 / -62.3            not run
+   234/1.3 and 157/2.45               -68.8 / -70.9 / -63.3            0.361
+   270/1.5 and 157/2.45               -65.2 / -71.3 / -64.0            0.336
+   270/1.5 and 173/2.7 (kept)         -66.8 / -71.0 / -62.8            0.328 (1)
+   330/1.23 and 173/2.7               -70.2 / -69.6 / -62.0            0.342
+   405/1 and 173/2.7                  -71.1 / -68.4 / -61.4            not run
+   270/1.5 and 192/3                  -69.5 / -68.8 / -61.2            not run
+   ================================  ===============================  =============
+
+   The Z pass devices were shortened at the same W/L for the same
+   reason, 144/0.5 for xpozc and 72/0.5 for xnozc, which took the Z
+   copy's HD3 at ff_hot from -64.1 to about -67.5 dB. xpozc at 101/0.35
+   was worse (vf HD2 -54.9 dB at ff_hot). The short xnozc left the n-side
+   Z regulator 36.2 deg at ss_cold, because zgate_n lost the gate
+   capacitance that made its dominant pole; a 0.1 pF capacitor there
+   (xczn) gives 61 deg or more. Without it, xnozc kept at 144/1 cost the
+   filter's followers 2 dB at tt and ss_cold (their LP swings to the low
+   rail through the same device). The Z error column is the
+   ztransfer bench's row, 30 samples at tt (``signoff sim`` of a scratch
+   configuration, schematic); (1) was read with xnozc at 144/1. Each
+   table row keeps the class-AB references at the L and W/L of their
+   output devices. X's HD2 does not depend on the pass devices (-65.8 dB
+   at ff_hot with 180/1 and 64/1 output devices, long or short pass
+   devices).
+
+   The whole channel's thd bench (schematic, 1.62 V) read as follows.
+
+   ===================================================  ===========================
+   cell                                                 thd (dB), ff_hot / tt /
+                                                        ss_cold
+   ===================================================  ===========================
+   landed                                               -53.7 / -58.3 / -60.7
+   234/1.3 pfets, both pass devices short               -58.0 / -62.4 / -63.2
+   270/1.5 pfets, both pass devices short               -57.4 / -61.8 / -63.2
+   as kept, 270/1.5 and 173/2.7, xczn                   -57.8 / -62.6 / -62.8
+   as kept, xnozc at 144/1                              -57.0 / -60.9 / -60.9
+   330/1.23 pfets                                       -58.5 / -62.8 / -62.7
+   405/1 pfets                                          -58.0 / -62.6 / -62.7
+   input tails 1.25 times (xptail1, xptail2 150/4)      -58.4 / -63.6 / -61.7
+   input tails 1.5 times (180/4)                        -58.9 / -64.5 / -59.5
+   1.0 pF Miller capacitors, 270/1.5 pfets              -57.5 / -61.9 / -64.0
+   ===================================================  ===========================
+
+   The 330/1.23 pfets gain 0.7 dB at ff_hot, but X's output resistance at
+   ff_hot reads 9.24 ohm against 6.80 ohm (cell bench, schematic) and the
+   Z error current comes within 0.008 uA of its row, so the cell keeps
+   270/1.5. Larger input tails trade ss_cold against ff_hot (see below),
+   and smaller Miller capacitors leave the filter's share as it was.
+
+   With the instrumentation stage replaced by an ideal one, the filter and
+   the buffer read -65.3 dB at ff_hot and -68.2 dB at tt on the landed
+   cell, and -67.1, -69.8 and -68.9 dB on the cell as kept. Without the
+   buffer LP reads 2.7 dB better at ff_hot, and with the buffer driven
+   through an ideal copy of LP 1.8 dB better: the buffer's input draws a
+   current whose second harmonic is about half its fundamental (2.7 nA
+   against 5 nA at ff_hot), and that current loads the LP node. A filter
+   of twice the impedance (R1 units twice as long, half the capacitors)
+   read 5 dB worse at LP, so the filter's own share does not come from
+   its X currents. A buffer that follows the sum conveyor's X (a
+   low-impedance copy of LP) read -59.2, -63.0 and -60.3 dB with the cell
+   as kept and -60.2, -62.6 and -60.1 dB with 330/1.23 pfets: LP is then
+   unloaded, but OUT carries the sum conveyor's own error at ss_cold. It
+   changes the architecture and gains about 1.3 dB at the worst corner by
+   the extraction's usual shift, so it was not taken. With 1.0 pF Miller
+   capacitors as well it read -60.3, -62.9 and -60.9 dB, but the buffer
+   kept only 46.7 deg at ff_hot on the schematic.
+
+   X's remaining HD2 at ss_cold is static and comes from the input stage:
+   it reads -66.8 dB at 1 kHz, -68.0 dB with a tenth of the output
+   current, and -62.8, -66.8 and -72.1 dB with the bridge at 0.5, 0.81
+   and 1.1 V of common mode. At ss_cold and 1.62 V the N/P transition sits
+   at mid-rail, where the P pairs reach the end of their headroom, so it
+   cannot move away from VREF there. This is open.
+
 Channel
 -------
 

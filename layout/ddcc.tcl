@@ -14,7 +14,7 @@ set rows {
     {20 {( dummy xn1a:2 xn1b:2 xn1b:2 xn1a:2 dummy ) ( dummy xn2a:2 xn2b:2 xn2b:2 xn2a:2 dummy )}}
     {20 {xnsteerc xnsteer xntail1 xntail1c xntail2 xntail2c xnsub2 xnsub2c xnfill xnfillc xnrd xnra xnrsd xnrsa xnxs xnxb xnzd}}
     {20 {xnbn xncp xncn xncr xnabp xnabr xnabd xnsw xnbw xnpt xnct xnxd xnxa xnfs xnab}}
-    {0 {xrzp:4 xrzn:4 xrmire:2 xrmirf:2 xccp xccn xcxn}}
+    {0 {xrzp:4 xrzn:4 xrmire:2 xrmirf:2 xccp xccn xcxn xczn}}
 }
 set ports {Y1 Y2 Y3 X XF Z IB VDD VSS}
 set quiet_nets {VDD VSS IB vbn bias_wide casc_p casc_n casc_r casc_tail casc_ptail ab_p ab_n ab_pr ab_nr switch steer steer_p}

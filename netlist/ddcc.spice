@@ -20,10 +20,10 @@ xpcr casc_r VSS VSS casc_r sky130_fd_pr__pfet_01v8_lvt w=8 l=0.75 ad=2.32 as=2.3
 
 * class-ab references
 xnabp ab_p vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 1 ua unit
-xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36.9 l=1.91 ad=10.7 as=10.7 pd=74.38 ps=74.38  ; about 15 ua in the output pfets at tt, same l
+xpabr ab_pr ab_pr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=29 l=1.5 ad=8.41 as=8.41 pd=58.58 ps=58.58  ; about 15 ua in the output pfets at tt, same l
 xpabd ab_p ab_p ab_pr VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; copy of the class-ab pfet
 xpabn ab_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 1 ua unit
-xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=17.3 l=2.45 ad=5.017 as=5.017 pd=35.18 ps=35.18  ; about 15 ua in the output nfets at tt, same l
+xnabr ab_nr ab_nr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.1 l=2.7 ad=5.539 as=5.539 pd=38.78 ps=38.78  ; about 15 ua in the output nfets at tt, same l
 xnabd ab_n ab_n ab_nr VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; copy of the class-ab nfet
 
 * steering threshold, one overdrive below a wide pfet gate-source drop from vdd
@@ -95,18 +95,18 @@ xnab gate_p ab_n gate_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 * x output
 * keep the output cascodes at l = 2 or shorter. at l = 3 their source pole gave the
 * followers with R1 or R2 on x a second unity crossing near 30 mhz.
-xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=343 l=1.91 ad=99.47 as=99.47 pd=686.58 ps=686.58  ; 15 ua at rest, w/l 180 for a low vdsat at the peak, 1.5 times the area for the z error current
+xpox x_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=270 l=1.5 ad=78.3 as=78.3 pd=540.58 ps=540.58  ; 15 ua at rest, w/l 180 for a low vdsat at the peak, l = 1.5 for less gate charge, area for the z error current
 xpoxc X xgate_p x_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58  ; regulated, wide for a low vsg at 47 ua
 xnoxc X xgate_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  ; regulated, as the pfet cascode
-xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=157 l=2.45 ad=45.53 as=45.53 pd=314.58 ps=314.58  ; 15 ua at rest, w/l 64 for a low vdsat at the peak, 1.5 times the area for the z error current
+xnox x_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=173 l=2.7 ad=50.17 as=50.17 pd=346.58 ps=346.58  ; 15 ua at rest, w/l 64 for a low vdsat at the peak, area for the z error current, its gate charge offsets part of the pfets' hd2 at x at ff_hot
 
 * z output, a copy of x at the same vds
 * the z cascodes are regulated so that each z bottom device sits at the vds of its x copy.
 * near a rail they leave saturation and act as pass devices, with the gate pulled to the far rail.
-xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=343 l=1.91 ad=99.47 as=99.47 pd=686.58 ps=686.58  ; exact copy of xpox
-xpozc Z zgate_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=288 l=1 ad=83.52 as=83.52 pd=576.58 ps=576.58  ; wide for a low drop as a pass device, keeps gain at the peak
-xnozc Z zgate_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=144 l=1 ad=41.76 as=41.76 pd=288.58 ps=288.58  ; wide for a low drop as a pass device, keeps gain at the trough
-xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=157 l=2.45 ad=45.53 as=45.53 pd=314.58 ps=314.58  ; exact copy of xnox
+xpoz z_src_p gate_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=270 l=1.5 ad=78.3 as=78.3 pd=540.58 ps=540.58  ; exact copy of xpox
+xpozc Z zgate_p z_src_p VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 ad=41.76 as=41.76 pd=288.58 ps=288.58  ; wide for a low drop as a pass device, short for less gate charge at the positive peak
+xnozc Z zgate_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  ; wide for a low drop as a pass device, short for less gate charge at the trough
+xnoz z_src_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=173 l=2.7 ad=50.17 as=50.17 pd=346.58 ps=346.58  ; exact copy of xnox
 
 * z regulation, p side
 * common-gate pair: the diode follows z_src_p and the amplifier compares it with x_src_p.
@@ -121,6 +121,8 @@ xnrsd reg_n reg_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.1
 xnrsa zgate_n reg_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches xnrsd
 xprsd reg_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; about 0.7 ua, long for matching
 xprsa zgate_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; matches xprsd
+* the short pass device leaves zgate_n too light for the loop's dominant pole, 40 deg at ss_cold
+xczn zgate_n VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; about 0.1 pf, z regulator margin 61 deg or more
 
 * x regulation, p side
 * holds xpox at one vsd at every current, low enough that z can follow it within 0.21 v
