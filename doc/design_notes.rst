@@ -784,7 +784,7 @@ Gate charge of the output devices sets X's HD2 at ff_hot
    output devices (W/L um)            X HD2 at 10 kHz (dB),            Z error (uA)
                                       ff_hot / tt / ss_cold
    ================================  ===============================  =============
-   343/1.91 and 157/2.45 (landed)     -59.9 / -66.9 / -65.6            0.303
+   343/1.91 and 157/2.45 (fb05c09)   -59.9 / -66.9 / -65.6            0.303
    180/1 and 64/1                     -65.8 at ff_hot only             not run
    90/0.5 and 32/0.5                  -70.0 at ff_hot only             not run
    180/1 and 157/2.45                 -76.0 / -68.4 / -62.3            not run
@@ -818,7 +818,7 @@ Gate charge of the output devices sets X's HD2 at ff_hot
    cell                                                 thd (dB), ff_hot / tt /
                                                         ss_cold
    ===================================================  ===========================
-   landed                                               -53.7 / -58.3 / -60.7
+   cell of fb05c09                                      -53.7 / -58.3 / -60.7
    234/1.3 pfets, both pass devices short               -58.0 / -62.4 / -63.2
    270/1.5 pfets, both pass devices short               -57.4 / -61.8 / -63.2
    as kept, 270/1.5 and 173/2.7, xczn                   -57.8 / -62.6 / -62.8
@@ -837,8 +837,8 @@ Gate charge of the output devices sets X's HD2 at ff_hot
    and smaller Miller capacitors leave the filter's share as it was.
 
    With the instrumentation stage replaced by an ideal one, the filter and
-   the buffer read -65.3 dB at ff_hot and -68.2 dB at tt on the landed
-   cell, and -67.1, -69.8 and -68.9 dB on the cell as kept. Without the
+   the buffer read -65.3 dB at ff_hot and -68.2 dB at tt on the cell of
+   fb05c09, and -67.1, -69.8 and -68.9 dB on the cell as kept. Without the
    buffer LP reads 2.7 dB better at ff_hot, and with the buffer driven
    through an ideal copy of LP 1.8 dB better: the buffer's input draws a
    current whose second harmonic is about half its fundamental (2.7 nA
@@ -860,6 +860,36 @@ Gate charge of the output devices sets X's HD2 at ff_hot
    and 1.1 V of common mode. At ss_cold and 1.62 V the N/P transition sits
    at mid-rail, where the P pairs reach the end of their headroom, so it
    cannot move away from VREF there. This is open.
+
+   The sign-off run at d01c4e5 (extracted conveyor) reads thd -57.0,
+   -61.5 and -61.6 dB at ff_hot, tt and ss_cold. At ff_hot X alone reads
+   -64.9 dB, vf -59.7 dB, LP -56.5 dB and the Z copy's share -63.2 dB
+   (HD3 -66.4 dB). A scratch copy of the thd bench at 2 kHz on the same
+   netlists read X at -74.1 dB but the Z copy's HD3 at -68.5 dB and LP
+   still 3.6 dB above vf: X's share is dynamic, while the Z copy's and
+   the filter's are mostly static. Both static shares follow Z's output
+   resistance near the rail, which at ff_hot falls from 19 Mohm at
+   mid-rail to 7.8 Mohm at 1.27 V and 0.69 Mohm at 1.42 V (regulators
+   bench of the same run).
+
+A filter of half the impedance raises Q at ff_hot
+   With the conveyor of d01c4e5 extracted, the thd bench at 1.62 V
+   (``signoff sim`` of a scratch copy of the project) was repeated with
+   the biquad at half its impedance: each resistor doubled by a second
+   unit in parallel, twenty 6 pF units for each capacitor and the bottom
+   plates doubled with them. OUT read -58.2, -62.9 and -61.0 dB at
+   ff_hot, tt and ss_cold against -57.0, -61.5 and -61.6 dB. LP now sat
+   2.1 dB above vf at ff_hot against 3.2 dB, so the filter's share fell
+   by about 4 dB, but vf itself (-59.7 dB) was unchanged and limits OUT.
+   At ss_cold the filter's HD2, which cancels part of X's, cancelled less.
+   Filter Q read 0.766 at ff_hot against at most 0.742 (0.720 at ss_cold):
+   the current that Z copies from the Miller capacitors, which holds Q
+   down, is now half as large against the signal current. The
+   followers' unity-gain frequency at ff_hot fell from 2.68 to 2.23 MHz,
+   pm_sum and pm_lp lost about 2.3 deg, and noise fell from 64.5 to
+   60.2 nV/rtHz. The change costs about 0.12 mm2 of MIM capacitor, and
+   Q would have to be recentred by the capacitor ratio. It was not kept:
+   it moves the worst corner by 1.2 dB and leaves thd missed.
 
 Channel
 -------

@@ -131,7 +131,7 @@ specification. Each was run in its shortest form on the first-cut cell.
      - fix, or reason for none
      - test or run that covers it
    * - 13
-     - The summing conveyor sees |1 - H_LP| times vf across its first pair,
+     - The summing conveyor sees abs(1 - H_LP) times vf across its first pair,
        0.44 V at 50 kHz and 1.2 Vpp, against a linear range of about
        +/- 0.1 V. One first-cut conveyor in that connection at tt was off by
        0.25 Vpp on a 0.87 Vpp difference (28 %), run ``make case-summing``.
@@ -553,3 +553,73 @@ the row names another run.
      - minor
      - Budgets recomputed: 2.3 mV offset and 28.9 nV/rtHz.
      - offset row, noise stretch row
+
+Review of the output devices for less gate charge
+-------------------------------------------------
+
+Rows 53 to 58 are the cases found while resizing the output devices and
+the Z pass devices for distortion at ff_hot. The topology of the cell is
+unchanged; only sizes and one capacitor changed. Figures are from the
+whole channel sign-off run at commit d01c4e5, extracted conveyor, unless
+the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - 53
+     - X's HD2 at ff_hot grows with frequency: -59.9 dB at 10 kHz and
+       -75.5 dB at 1 kHz in a scratch deck of the instrumentation stage
+       alone (schematic). The input stage supplies the output devices'
+       gate charge, which is not linear in their current.
+     - blocks thd
+     - Output devices of 270/1.5 um (pfet) and 173/2.7 um (nfet), the
+       Z pass devices at L = 0.5 um. X alone reads -64.9 dB at ff_hot
+       (-59 dB before); thd reads -57.0 dB at ff_hot, still missed.
+     - thd row and its stage figures, thd_50k row
+   * - 54
+     - The short n-side pass device no longer loads zgate_n, which was
+       the n-side Z regulator's dominant pole: 36.2 deg at ss_cold
+       (schematic, regulators bench).
+     - blocks regulator_loops
+     - 0.1 pF MIM capacitor from zgate_n to VSS. The n-side Z regulator
+       reads 59.1 to 60.7 deg; the row's worst is the X p-side
+       regulator, 45.7 deg at ss_cold.
+     - regulator_loops row
+   * - 55
+     - The filter's followers add 3.2 dB between vf and LP at ff_hot,
+       and the share is static: 3.6 dB at 2 kHz (scratch copy of the
+       thd bench, extracted). A filter of half the impedance cut it by
+       about 4 dB but raised Q to 0.766 at ff_hot.
+     - blocks thd
+     - None kept; the filter of half the impedance is a recorded attempt
+       (design notes). Open.
+     - thd row's LP and vf figures; make crossings, thd at ss, 85 C,
+       high R and C (LP 4.0 dB above vf)
+   * - 56
+     - At ss_cold X's HD2 is static and comes from the input stage: the
+       N/P transition sits at mid-rail at 1.62 V, where the P pairs reach
+       the end of their headroom. X alone reads -59.8 dB there.
+     - blocks thd margin
+     - None yet; thd at ss_cold reads -61.6 dB, met with 1.6 dB. Open.
+     - thd row at ss_cold and its stage figures
+   * - 57
+     - The Z copy's share at ff_hot is mostly static (HD3 -68.5 dB at
+       2 kHz, -66.4 dB at 10 kHz) and follows Z's output resistance,
+       which falls from 19 Mohm at mid-rail to 0.69 Mohm at 1.42 V.
+     - blocks thd
+     - None yet; the shorter pass devices moved the Z output
+       resistance at ff_hot near the rail from 0.92 to 0.69 Mohm. Open.
+     - z_output_resistance row, thd row's copy figures
+   * - 58
+     - The smaller output devices widen the spread of THD over
+       mismatch: the worst of 10 samples moved from -45.3 to -40.7 dB.
+     - out of reach row
+     - Printed with its three recorded attempts; the P/N ratio of the Z
+       copies is one of its causes (design notes).
+     - thd_mismatch row
