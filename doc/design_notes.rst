@@ -891,6 +891,50 @@ A filter of half the impedance raises Q at ff_hot
    Q would have to be recentred by the capacitor ratio. It was not kept:
    it moves the worst corner by 1.2 dB and leaves thd missed.
 
+The p-side Z regulator loses its gain at ff_hot
+   An operating-point probe of the schematic cell at 1.62 V (Z held at
+   seven levels from 0.2 to 1.42 V, X pulled to the current that the
+   instrumentation stage gives at that level, scratch deck) split the Z
+   copy's static error. Near the peak the bottom device xpoz runs at
+   0.137 V of Vsd at ff_hot, close to its Vdsat, and its output
+   conductance rises from 28 uS at mid-rail to 64 uS at 1.42 V, so every
+   millivolt between z_src_p and x_src_p is 30 to 64 nA of Z error. The
+   regulator's amplifier xpra sits with its drain at zgate_p, only 0.16
+   to 0.3 V below its source at ff_hot, because the lvt pass device needs
+   so little gate drive there; its intrinsic gain is 11 at 0.2 V, 22 at
+   mid-rail and 54 at 1.42 V (64 to 82 at tt and ss_cold). The offset
+   between the two source nodes falls from 5.3 to 0.8 mV over the swing,
+   and the Z error moves from -118 to -94 to -45 nA at 0.2 V, mid-rail
+   and 1.42 V.
+
+   A standard-threshold pfet as the p-side pass device (same 144/0.5 um)
+   puts zgate_p near 0.6 V at ff_hot and gives xpra a gain of 80 at every
+   level and corner. The two regulator devices then sit at unequal Vsd,
+   which leaves a constant offset of -5.0, -4.1 and -3.3 mV at ff_hot, tt
+   and ss_cold; it scales with temperature like n kT/q, and a sense diode
+   9 % wider (8.7/2 um) centres it within +/- 0.6 mV. Longer regulator
+   devices did not raise the gain, which the 1/4 um sink then sets; a
+   longer n-side pair (4/4 um) changed nothing. The thd bench on the
+   schematic cell read as follows (dB, ff_hot / tt / ss_cold):
+
+   ===============================================  =======================  ================
+   cell                                             thd                      Z copy HD3 at
+                                                                             ff_hot
+   ===============================================  =======================  ================
+   as at d01c4e5                                    -57.8 / -62.6 / -62.8    -67.4
+   standard-threshold pass pfet, sense diode 8.7/2  -58.9 / -62.6 / -60.4    -70.8
+   the same, n-side regulator pair 4/4              -58.8 / -62.5 / -60.5    -70.8
+   ===============================================  =======================  ================
+
+   The Z copy's third harmonic at ff_hot fell by 3.4 dB, but at ss_cold
+   the filter's second harmonic no longer cancelled part of X's, and LP
+   lost 2.6 dB there. The curvature of the Z error over the swing is
+   what counts, and with a gain of 80 it is still about 60 nA at ff_hot.
+   Holding it near 5 nA needs an amplifier gain near 800 with no
+   systematic offset, for example a cascoded regulator, which the
+   standard-threshold pass device leaves room for. Not kept; this is the
+   next lever for the Z copy's and the filter's static shares.
+
 Channel
 -------
 
