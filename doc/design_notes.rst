@@ -924,11 +924,21 @@ The p-side Z regulator loses its gain at ff_hot
    as at d01c4e5                                    -57.8 / -62.6 / -62.8    -67.4
    standard-threshold pass pfet, sense diode 8.7/2  -58.9 / -62.6 / -60.4    -70.8
    the same, n-side regulator pair 4/4              -58.8 / -62.5 / -60.5    -70.8
+   standard-threshold pass pfet, regulator pair     -58.8 / -62.6 / -60.5    -70.0
+   8.16/8 and 8/8, cascoded 1/4 sinks
    ===============================================  =======================  ================
 
-   The Z copy's third harmonic at ff_hot fell by 3.4 dB, but at ss_cold
-   the filter's second harmonic no longer cancelled part of X's, and LP
-   lost 2.6 dB there. The curvature of the Z error over the swing is
+   The last row holds the offset between the two source nodes within
+   0.3 mV over the whole swing at every corner (operating-point probe),
+   and the Z error then moves nearly linearly with the Z level. The Z
+   copy's third harmonic at ff_hot fell by 3.4 dB, but at ss_cold the
+   filter's second harmonic no longer cancelled part of X's, and LP lost
+   2.6 dB there. These thd figures are from ``signoff sim`` of scratch
+   configurations, which run ngspice in the kit's compatibility mode
+   (ngbehavior hsa). The same decks run by plain ngspice without that
+   mode read the variants with the standard-threshold pfet 1.5 dB better
+   at ss_cold (-61.9 and -62.0 dB), and the landed cell within 0.02 dB,
+   so scratch decks must run with the configuration's settings. The curvature of the Z error over the swing is
    what counts, and with a gain of 80 it is still about 60 nA at ff_hot.
    Holding it near 5 nA needs an amplifier gain near 800 with no
    systematic offset, for example a cascoded regulator, which the
