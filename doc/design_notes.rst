@@ -866,11 +866,11 @@ Gate charge of the output devices sets X's HD2 at ff_hot
    -64.9 dB, vf -59.7 dB, LP -56.5 dB and the Z copy's share -63.2 dB
    (HD3 -66.4 dB). A scratch copy of the thd bench at 2 kHz on the same
    netlists read X at -74.1 dB but the Z copy's HD3 at -68.5 dB and LP
-   still 3.6 dB above vf: X's share is dynamic, while the Z copy's and
-   the filter's are mostly static. Both static shares follow Z's output
-   resistance near the rail, which at ff_hot falls from 19 Mohm at
-   mid-rail to 7.8 Mohm at 1.27 V and 0.69 Mohm at 1.42 V (regulators
-   bench of the same run).
+   still 3.6 dB above vf: X's share is dynamic, while the Z copy's is
+   mostly static and the filter's partly static. The static shares
+   follow Z's output resistance near the rail, which at ff_hot falls
+   from 19 Mohm at mid-rail to 7.8 Mohm at 1.27 V and 0.69 Mohm at
+   1.42 V (regulators bench of the same run).
 
 A filter of half the impedance raises Q at ff_hot
    With the conveyor of d01c4e5 extracted, the thd bench at 1.62 V
@@ -938,7 +938,19 @@ The p-side Z regulator loses its gain at ff_hot
    (ngbehavior hsa). The same decks run by plain ngspice without that
    mode read the variants with the standard-threshold pfet 1.5 dB better
    at ss_cold (-61.9 and -62.0 dB), and the landed cell within 0.02 dB,
-   so scratch decks must run with the configuration's settings. The curvature of the Z error over the swing is
+   so scratch decks must run with the configuration's settings.
+
+   A scratch deck of the biquad and the buffer alone, driven by a clean
+   1.2 Vpp tone at vf (ideal source, diagnosis only, compatibility mode
+   on), split the filter's own share at ff_hot: OUT read -67.7 dB with
+   the cell of d01c4e5 in every instance, -71.0 dB with the last row's
+   cell in the LP integrator alone, and -67.7, -67.5 and -67.7 dB with it
+   in the sum conveyor, the band-pass integrator or the buffer alone. The
+   LP integrator, whose Z swings to 0.21 V from either rail, gives the
+   filter's share. At 2 kHz the same deck read -70.7 dB, so that share is
+   partly dynamic. At ss_cold the filter's second harmonic (-67.3 dB at
+   LP) turned by about 50 deg with the changed regulator, which is why
+   its cancellation against X's was lost there. The curvature of the Z error over the swing is
    what counts, and with a gain of 80 it is still about 60 nA at ff_hot.
    Holding it near 5 nA needs an amplifier gain near 800 with no
    systematic offset, for example a cascoded regulator, which the
