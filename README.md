@@ -136,7 +136,7 @@ export PDK_ROOT=<folder that holds sky130A>
 
 `make sim` accepts the benches gain, flatness, offset, cmrr, thd, filter, power, noise, stability, startup, channel, gm_cm, ztransfer, cell, offset_step, regulators and model at the corners tt, ss_cold and ff_hot.
 
-The whole of CI (.ci/run in a fresh clone with an empty HOME, at commit 0f82688) took 16.6 minutes of wall time on 8 cores, 15 minutes of it the channel's sign-off run.
+The whole of CI (.ci/run in a fresh clone with an empty HOME, at commit 02ba6b1) took 15.8 minutes of wall time on 8 cores, 14.7 minutes of it the channel's sign-off run.
 
 ## Layout of the repository
 
