@@ -950,7 +950,28 @@ The p-side Z regulator loses its gain at ff_hot
    filter's share. At 2 kHz the same deck read -70.7 dB, so that share is
    partly dynamic. At ss_cold the filter's second harmonic (-67.3 dB at
    LP) turned by about 50 deg with the changed regulator, which is why
-   its cancellation against X's was lost there. The curvature of the Z error over the swing is
+   its cancellation against X's was lost there.
+
+   The regulator of the last row was combined with output devices of
+   less gate charge (thd bench, schematic, dB, ff_hot / tt / ss_cold):
+
+   ===============================================  =======================
+   output devices (W/L um), p-side Z regulator      thd
+   ===============================================  =======================
+   330/1.23 and 173/2.7, as at d01c4e5              -58.5 / -62.8 / -62.7
+   330/1.23 and 173/2.7, last row's regulator       -60.0 / -63.6 / -60.4
+   330/1.23 and 192/3, last row's regulator         -60.8 / -64.3 / -59.9
+   330/1.23 and 157/2.45, last row's regulator      -59.3 / -62.7 / -60.6
+   330/1.23 and 140/2.2, last row's regulator       -58.7 / -61.9 / -60.6
+   ===============================================  =======================
+
+   With that regulator ss_cold stays near -60.5 dB whatever the output
+   devices, and the extraction has so far moved every corner about 1 dB
+   worse. The regulators bench on the second row read the p-side Z loop
+   at 23.5 deg at ss_cold and 30.0 deg at ff_hot (its compensation was
+   not redone for the long pair and the cascoded sinks), and the
+   330/1.23 pfets took the p-side X loop to 39.9 deg at ss_cold, both
+   against 45 deg. None was kept. The curvature of the Z error over the swing is
    what counts, and with a gain of 80 it is still about 60 nA at ff_hot.
    Holding it near 5 nA needs an amplifier gain near 800 with no
    systematic offset, for example a cascoded regulator, which the
