@@ -32,7 +32,7 @@ ugf bp / sum / lp (MHz)      3.00 / 3.14 /     2.08 / 2.21 /                    
 gm_spread (%)                11.0              14.3                                    at most 15
 k_spread (%)                 0.31              1.91                                    at most 2
 k_mid (%)                    0.13              0.39                                    at most 0.5
-thd, 10 kHz (dB)                                                   **-58.9**           at most -60 (missed at every corner)
+thd, 10 kHz (dB)                                                   **-58.9**           at most -60 (sign-off run: missed at ff_hot)
 thd, 50 kHz (dB)                                                   **-52.9**           at most -60 (missed at every corner)
 ===========================  ================  ==================  ==================  ========================================
 

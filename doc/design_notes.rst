@@ -802,7 +802,8 @@ Gate charge of the output devices sets X's HD2 at ff_hot
    was worse (vf HD2 -54.9 dB at ff_hot). The short xnozc left the n-side
    Z regulator 36.2 deg at ss_cold, because zgate_n lost the gate
    capacitance that made its dominant pole; a 0.1 pF capacitor there
-   (xczn) gives 61 deg or more. Without it, xnozc kept at 144/1 cost the
+   (xczn) gives 61 deg or more on the schematic (59.1 to 60.7 deg in the
+   sign-off run at d01c4e5, extracted). Without it, xnozc kept at 144/1 cost the
    filter's followers 2 dB at tt and ss_cold (their LP swings to the low
    rail through the same device). The Z error column is the
    ztransfer bench's row, 30 samples at tt (``signoff sim`` of a scratch
@@ -872,6 +873,14 @@ Gate charge of the output devices sets X's HD2 at ff_hot
    from 19 Mohm at mid-rail to 7.8 Mohm at 1.27 V and 0.69 Mohm at
    1.42 V (regulators bench of the same run).
 
+   The same run read the worst of the 10 thd_mismatch samples at
+   -40.7 dB against -45.3 dB on the cell of fb05c09, X's output
+   resistance at ff_hot at 6.96 against 6.59 ohm and Z's output
+   resistance near the rail at 0.69 against 0.92 Mohm. The output pfets
+   now have 0.62 times their earlier area and the pass devices half their
+   length; which change moved each figure was not split. All three rows
+   were already missed and stay in signoff/pending.
+
 A filter of half the impedance raises Q at ff_hot
    With the conveyor of d01c4e5 extracted, the thd bench at 1.62 V
    (``signoff sim`` of a scratch copy of the project) was repeated with
@@ -940,14 +949,16 @@ The p-side Z regulator loses its gain at ff_hot
    at ss_cold (-61.9 and -62.0 dB), and the landed cell within 0.02 dB,
    so scratch decks must run with the configuration's settings.
 
-   A scratch deck of the biquad and the buffer alone, driven by a clean
+   A scratch deck of the biquad and the buffer alone (schematic cells),
+   driven by a clean
    1.2 Vpp tone at vf (ideal source, diagnosis only, compatibility mode
    on), split the filter's own share at ff_hot: OUT read -67.7 dB with
    the cell of d01c4e5 in every instance, -71.0 dB with the last row's
    cell in the LP integrator alone, and -67.7, -67.5 and -67.7 dB with it
    in the sum conveyor, the band-pass integrator or the buffer alone. The
    LP integrator, whose Z swings to 0.21 V from either rail, gives the
-   filter's share. At 2 kHz the same deck read -70.7 dB, so that share is
+   part of the filter's share that a better Z regulator removes; the
+   buffer's input current at LP (above) is another part. At 2 kHz the same deck read -70.7 dB, so that share is
    partly dynamic. At ss_cold the filter's second harmonic (-67.3 dB at
    LP) turned by about 50 deg with the changed regulator, which is why
    its cancellation against X's was lost there.

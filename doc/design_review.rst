@@ -613,13 +613,14 @@ the row names another run.
        2 kHz, -66.4 dB at 10 kHz) and follows Z's output resistance,
        which falls from 19 Mohm at mid-rail to 0.69 Mohm at 1.42 V.
      - blocks thd
-     - None yet; the shorter pass devices moved the Z output
-       resistance at ff_hot near the rail from 0.92 to 0.69 Mohm. Open.
+     - None yet; with the shorter pass devices the Z output resistance
+       at ff_hot near the rail read 0.69 Mohm against 0.92. Open.
      - z_output_resistance row, thd row's copy figures
    * - 58
-     - The smaller output devices widen the spread of THD over
-       mismatch: the worst of 10 samples moved from -45.3 to -40.7 dB.
+     - With the output devices of d01c4e5 the worst of 10 samples of
+       THD over mismatch moved from -45.3 to -40.7 dB; which change moved
+       it was not split.
      - out of reach row
      - Printed with its three recorded attempts; the P/N ratio of the Z
-       copies is one of its causes (design notes).
+       copies is one of its known causes (design notes).
      - thd_mismatch row

@@ -121,8 +121,8 @@ xnrsd reg_n reg_n z_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.1
 xnrsa zgate_n reg_n x_src_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches xnrsd
 xprsd reg_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; about 0.7 ua, long for matching
 xprsa zgate_n IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; matches xprsd
-* the short pass device leaves zgate_n too light for the loop's dominant pole, 40 deg at ss_cold
-xczn zgate_n VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; about 0.1 pf, z regulator margin 61 deg or more
+* the short pass device leaves zgate_n too light for the loop's dominant pole, 36 deg at ss_cold
+xczn zgate_n VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; about 0.1 pf, n-side z regulator margin about 60 deg at every corner
 
 * x regulation, p side
 * holds xpox at one vsd at every current, low enough that z can follow it within 0.21 v

@@ -26,7 +26,7 @@ Open, each with its best figure and reason in signoff/pending and its attempts i
 - The Z/X transfer to 300 kHz and the followers' unity-gain bandwidth. Z copies the current of the Miller capacitors on X, and the 1.2 pF that the buffer's margin needs sets the bandwidth near 3 MHz against 10 MHz.
 - X output resistance at ff_hot (6.96 ohm against 5), Z output resistance at 1.62 V near the rail, and the cell offset (2.11 mV against 1.3).
 - The noise stretch row (64.5 nV/rtHz against 40).
-- The cell area (81 700 um2 against the architecture's 0.02 mm2 budget), the Miller current that leaves through X, and the runs at the crossings of the specification's ranges that miss a row (doc/crossings.rst): gain flatness with fast pfets and slow nfets at 85 C.
+- The cell area (81 692 um2 against the architecture's 0.02 mm2 budget), the Miller current that leaves through X, and the runs at the crossings of the specification's ranges that miss a row (doc/crossings.rst): gain flatness with fast pfets and slow nfets at 85 C.
 
 ## Results
 
