@@ -49,13 +49,16 @@ VREF    input      VDD/2 from a source of 0 to 100 ohm, which must also take
                    the signal currents that return to it
 IBIAS   input      10 uA into the pin from a source that stays in compliance
                    with the pin at the voltage given below
-OUT     output     VREF +/- 0.6 V at 1.62 V, into at most 2 pF in parallel
-                   with 20 kohm to VREF
+OUT     output     VREF +/- 0.6 V at 1.62 V, into 2 pF in parallel with
+                   20 kohm to VREF
 LP      output     low-pass node of the biquad, for test only
 BP      output     band-pass node of the biquad, for test only
 VDD     supply     1.62 to 1.98 V
 VSS     supply     ground
 ======  =========  ==========================================================
+
+With 2 pF and a lighter or no resistive load, the buffer's phase margin
+falls below 45 degrees.
 
 The ADC must convert OUT against the channel's own VREF pin. The signal
 currents of R_X, R_Z, the damping resistor, the ADC load and two Z outputs
@@ -80,7 +83,7 @@ supply VDD              1.62 to 1.98 V         THD is specified at 1.62 V
 temperature             -40 to 85 C
 IBIAS                   10 uA                  sourced from VDD into the pin
 VREF                    VDD/2                  source resistance 0 to 100 ohm
-ADC load on OUT         2 pF || 20 kohm        to VREF, at most
+ADC load on OUT         2 pF || 20 kohm        to VREF
 input common mode       0.1 V to VDD - 0.1 V   mid-rail unless stated
 ======================  =====================  ===================================
 

@@ -624,3 +624,9 @@ the row names another run.
      - Printed with its three recorded attempts; the P/N ratio of the Z
        copies is one of its known causes (design notes).
      - thd_mismatch row
+   * - 59
+     - OUT's load read at most 2 pF || 20 kohm; 2 pF alone leaves the
+       buffer under 45 deg. THD misses at 85 C with tt, ss too.
+     - docs overstated
+     - Exact load, 85 C misses stated.
+     - stability row (full load)

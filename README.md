@@ -21,7 +21,7 @@ Met at every corner they run at, in the run named under Results: gain, gain flat
 
 Open, each with its best figure and reason in signoff/pending and its attempts in doc/design_notes.rst (figures from the run named under Results, extracted conveyor, unless the item says otherwise):
 
-- THD at 1.62 V at 10 kHz: -57.0 dB at ff_hot, -61.5 dB at tt and -61.6 dB at ss_cold against -60 (it was -53.1 dB at ff_hot in the sign-off run at fb05c09, before the output devices were made for less gate charge, and -49.3 dB at b7548e4). X's own second harmonic, the Z copy at the rail and the filter's followers add in phase; the thd bench prints each stage's share. THD at 50 kHz is open for the same causes.
+- THD at 1.62 V at 10 kHz: -57.0 dB at ff_hot, -61.5 dB at tt and -61.6 dB at ss_cold against -60; at 1.62 V and 85 C it also misses with typical and slow transistors (it was -53.1 dB at ff_hot in the sign-off run at fb05c09, before the output devices were made for less gate charge, and -49.3 dB at b7548e4). X's own second harmonic, the Z copy at the rail and the filter's followers add in phase; the thd bench prints each stage's share. THD at 50 kHz is open for the same causes.
 - THD over mismatch and the follower offset step (6.8 mV against 0.3) are printed as out of reach for an untrimmed class-AB conveyor with no clock, each with three recorded attempts in doc/attempts.
 - The Z/X transfer to 300 kHz and the followers' unity-gain bandwidth. Z copies the current of the Miller capacitors on X, and the 1.2 pF that the buffer's margin needs sets the bandwidth near 3 MHz against 10 MHz.
 - X output resistance at ff_hot (6.96 ohm against 5), Z output resistance at 1.62 V near the rail, and the cell offset (2.11 mV against 1.3).
@@ -105,9 +105,11 @@ The drawn conveyor measures 81 692 um2 (`signoff run signoff/ddcc.toml` at commi
 | INP, INN | input | common mode 0.1 V to VDD - 0.1 V; differential +/- 60 mV for the full 1.2 Vpp output at 1.62 V |
 | VREF | input | VDD/2 from a source of 0 to 100 Ω, which also takes the signal currents that return to it |
 | IBIAS | input | 10 uA into the pin; the pin sits at 1.02 to 1.26 V (ff_hot to ss_cold; response bench of `make datasheet`, bias schematic), so the source needs 0.36 V of compliance below VDD |
-| OUT | output | VREF +/- 0.6 V at 1.62 V, into at most 2 pF ∥ 20 kΩ to VREF |
+| OUT | output | VREF +/- 0.6 V at 1.62 V, into 2 pF ∥ 20 kΩ to VREF |
 | LP, BP | output | nodes of the 60 pF integrating capacitors, for test only: at most 1 pF of probe and no resistive load, which were not simulated |
 | VDD, VSS | supply | 1.62 to 1.98 V |
+
+With 2 pF and a lighter or no resistive load, the buffer's phase margin falls below 45 degrees.
 
 The ADC must convert OUT against the channel's VREF pin. The signal currents of the gain and filter resistors, the ADC load and two Z outputs return to VREF, so with a 100 Ω reference source the pin moves by about 2 % of OUT (schematic, the channel section of the design notes), and a converter that uses its own mid-rail sees a gain about 2 % high. Such a converter needs a VREF source below 5 Ω, which scales that error to about 0.1 % (estimate, not simulated).
 
