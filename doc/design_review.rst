@@ -625,8 +625,8 @@ the row names another run.
        copies is one of its known causes (design notes).
      - thd_mismatch row
    * - 59
-     - OUT's load read at most 2 pF || 20 kohm; 2 pF alone leaves the
-       buffer under 45 deg. THD misses at 85 C with tt, ss too.
+     - Docs allowed OUT at most 2 pF || 20 kohm; 2 pF alone leaves the
+       buffer under 45 deg. THD misses at 85 C (tt, ss).
      - docs overstated
      - Exact load, 85 C misses stated.
-     - stability row (full load)
+     - none; stability runs full load only

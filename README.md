@@ -21,7 +21,7 @@ Met at every corner they run at, in the run named under Results: gain, gain flat
 
 Open, each with its best figure and reason in signoff/pending and its attempts in doc/design_notes.rst (figures from the run named under Results, extracted conveyor, unless the item says otherwise):
 
-- THD at 1.62 V at 10 kHz: -57.0 dB at ff_hot, -61.5 dB at tt and -61.6 dB at ss_cold against -60; at 1.62 V and 85 C it also misses with typical and slow transistors (it was -53.1 dB at ff_hot in the sign-off run at fb05c09, before the output devices were made for less gate charge, and -49.3 dB at b7548e4). X's own second harmonic, the Z copy at the rail and the filter's followers add in phase; the thd bench prints each stage's share. THD at 50 kHz is open for the same causes.
+- THD at 1.62 V at 10 kHz: -57.0 dB at ff_hot, -61.5 dB at tt and -61.6 dB at ss_cold against -60 (it was -53.1 dB at ff_hot in the sign-off run at fb05c09, before the output devices were made for less gate charge, and -49.3 dB at b7548e4). At 1.62 V and 85 C it also misses with typical and slow transistors (extracted conveyor: `make crossings` at d01c4e5 for slow, and for typical a thd run at 6ba9356 whose corner file was not kept). X's own second harmonic, the Z copy at the rail and the filter's followers add in phase; the thd bench prints each stage's share. THD at 50 kHz is open for the same causes.
 - THD over mismatch and the follower offset step (6.8 mV against 0.3) are printed as out of reach for an untrimmed class-AB conveyor with no clock, each with three recorded attempts in doc/attempts.
 - The Z/X transfer to 300 kHz and the followers' unity-gain bandwidth. Z copies the current of the Miller capacitors on X, and the 1.2 pF that the buffer's margin needs sets the bandwidth near 3 MHz against 10 MHz.
 - X output resistance at ff_hot (6.96 ohm against 5), Z output resistance at 1.62 V near the rail, and the cell offset (2.11 mV against 1.3).
